@@ -1,0 +1,50 @@
+# cinchclock
+
+SIGNOFF_CONFIG := signoff/cinchclock.toml
+LEAVES := vtoi replica_bias delay_cell gm_cell combiner current_amp i2cmos park_delay
+NETLISTS := $(LEAVES:%=build/%.spice)
+COSIM := build/rtl/wake_sequencer_cosim.so
+
+CORNER ?= slow
+VDD ?= 1.08
+TEMP ?= -40
+SAMPLES ?= 10
+
+.PHONY: build typ corners mc wake test signoff clean layout pex model datasheet
+
+build: $(NETLISTS) $(COSIM)
+
+build/%.spice: xschem/%.sch xschem/netlist.sh
+	bash xschem/netlist.sh $* build
+
+$(COSIM): rtl/wake_sequencer.sv rtl/wake_sequencer_cosim.sv rtl/build_cosim.sh
+	bash rtl/build_cosim.sh build/rtl
+
+# run the benches at typical: frequency against VCTRL, supply current, duty cycle
+typ: build
+	signoff sim $(SIGNOFF_CONFIG) span linearity duty supply function --corner typ --samples 0
+
+# run the same benches and the wake, power-down and loop benches at slow and fast
+corners: build
+	signoff sim $(SIGNOFF_CONFIG) span duty function wake pd stability --corner slow,fast --samples 0
+
+# run the fixed-seed mismatch benches at one supply and temperature
+mc: build
+	signoff sim $(SIGNOFF_CONFIG) startup duty --corner $(CORNER) --samples $(SAMPLES) --at vdd=$(VDD) --at temp=$(TEMP)
+
+# release PD and report the first edge, settling and READY
+wake: build
+	signoff sim $(SIGNOFF_CONFIG) wake --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
+
+test: build
+	python3 -m pytest -q tests
+
+signoff: build
+	signoff run $(SIGNOFF_CONFIG)
+
+layout pex model datasheet:
+	@echo "make $@: not built yet, see signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,36 @@
+cinchclock function testbench
+
+.include macro_fixture.spice
+
+.control
+save v(clk_out) v(ready) v(vctrl) v(pd) v(vdd) v(xdut.xcore.p1) v(xdut.xcore.n1)
+
+* release PD with VCTRL at VDD
+stop when time > 2n
+tran 20p 1200n
+let supply = v(vdd)[length(time) - 1]
+let half = supply / 2
+alter vpd dc = 0
+delete all
+
+* wait for READY, then hold the top of the range
+stop when v(ready) > $&half
+resume
+let mark = time[length(time) - 1] + 40n
+delete all
+stop when time > $&mark
+resume
+
+* step VCTRL to 0.3 V
+alter vctrl dc = 0.3
+let mark = mark + 110n
+delete all
+stop when time > $&mark
+resume
+
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(clk_out) v(ready) v(vctrl) v(xdut.xcore.p1) v(xdut.xcore.n1)
+.endc
+
+.end

@@ -1,0 +1,81 @@
+cinchclock supply-current testbench
+
+.include macro_fixture.spice
+
+* window marker for the script: 1 at 1.0 GHz
+vwindow window 0 dc 0
+rwindow window 0 1meg
+
+.control
+save v(clk_out) v(ready) v(vctrl) v(vdd) v(window) v(xdut.clk_int) i(vdd)
+
+* release PD with VCTRL at VDD and wait for READY
+stop when time > 2n
+tran 20p 1500n
+let supply = v(vdd)[length(time) - 1]
+let half = supply / 2
+alter vpd dc = 0
+delete all
+stop when v(ready) > $&half
+resume
+
+* frequency at VDD
+let mark = time[length(time) - 1] + 20n
+delete all
+stop when time > $&mark
+resume
+let start = mark - 8n
+meas tran period trig v(xdut.clk_int) val=$&half rise=1 td=$&start targ v(xdut.clk_int) val=$&half rise=5 td=$&start
+let previous_v = supply
+let previous_f = 4 / period
+let guess = 0.55 * supply
+
+* search 1.0 GHz by the secant method on clk_int, then mark a window
+let index = 0
+while index < 1
+  let target = 1.0e9 / (index + 1)
+  let present_v = guess
+  let step = 0
+  while step < 8
+    alter vctrl dc = $&present_v
+    let mark = mark + 30n
+    delete all
+    stop when time > $&mark
+    resume
+    let start = mark - 12n
+    meas tran period trig v(xdut.clk_int) val=$&half rise=1 td=$&start targ v(xdut.clk_int) val=$&half rise=4 td=$&start
+    let present_f = 3 / period
+    if abs(present_f / target - 1) < 0.004
+      break
+    end
+    let next_v = present_v + (target - present_f) * (present_v - previous_v) / (present_f - previous_f)
+    let previous_v = present_v
+    let previous_f = present_f
+    let present_v = next_v
+    if present_v < 0.2
+      let present_v = 0.2
+    end
+    if present_v > supply
+      let present_v = supply
+    end
+    let step = step + 1
+  end
+  let vctrl_1ghz_v = present_v
+  print vctrl_1ghz_v
+  let marker = index + 1
+  alter vwindow dc = $&marker
+  let mark = mark + 24n
+  delete all
+  stop when time > $&mark
+  resume
+  alter vwindow dc = 0
+  let guess = present_v - 0.08
+  let index = index + 1
+end
+
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(clk_out) v(ready) v(vctrl) v(window) v(xdut.clk_int) i(vdd)
+.endc
+
+.end

@@ -1,0 +1,1 @@
+"""Figures of the testbenches, computed from their waveform records."""

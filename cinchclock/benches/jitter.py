@@ -1,0 +1,46 @@
+"""Period jitter at 1.0 GHz, estimated from the noise of one delay cell.
+
+Each output period spans four stage transitions. Every transition is taken to add
+an independent timing error equal to the cell's integrated output noise divided by
+the slope of the differential ring signal at its zero crossing. This is an
+estimate from .noise, since ngspice has no periodic noise analysis.
+"""
+
+import math
+import re
+
+import numpy as np
+
+from cinchclock.benches.common import main, record, run_folder
+from cinchclock.errors import MeasurementError
+from cinchclock.waveform import crossings
+
+TRANSITIONS = 4
+
+
+def measure() -> dict:
+    table = record("wave.txt", required=["v(ring)"])
+    time, ring = table.scale, table["v(ring)"]
+    text = (run_folder() / "run.log").read_text(errors="replace")
+    found = re.findall(r"(?m)^onoise_total\s*=\s*(\S+)", text)
+    if not found:
+        raise MeasurementError("run.log holds no onoise_total")
+    noise = float(found[-1])
+
+    # Take the slope at the last zero crossings of the ring signal
+    edges = crossings(time, ring, 0.0, "either")
+    edges = edges[edges > time[-1] - 10e-9]
+    if edges.size < 4:
+        raise MeasurementError("fewer than four ring crossings in the last 10 ns")
+    slope = np.gradient(ring, time)
+    slopes = np.abs(np.interp(edges, time, slope))
+    timing = noise / float(np.mean(slopes))
+    return {
+        "period_jitter_ps": math.sqrt(TRANSITIONS) * timing * 1e12,
+        "cell_noise_uv": noise * 1e6,
+        "ring_slope_v_per_ns": float(np.mean(slopes)) * 1e-9,
+    }
+
+
+if __name__ == "__main__":
+    main(measure)

@@ -1,0 +1,116 @@
+"""Clock figures."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from cinchclock.errors import MeasurementError
+from cinchclock.waveform import full_swing_edges
+
+
+@dataclass(frozen=True)
+class ClockFigures:
+    """Whole cycles of a clock in a window, each from one rising edge to the next."""
+
+    rising_edges: np.ndarray
+    periods: np.ndarray
+    duty_cycles: np.ndarray
+
+    @property
+    def cycles(self) -> int:
+        return self.periods.size
+
+    @property
+    def frequency(self) -> float:
+        return self.cycles / float(self.rising_edges[-1] - self.rising_edges[0])
+
+    @property
+    def duty_minimum(self) -> float:
+        return float(self.duty_cycles.min())
+
+    @property
+    def duty_maximum(self) -> float:
+        return float(self.duty_cycles.max())
+
+
+@dataclass(frozen=True)
+class Settling:
+    """Cycle-by-cycle frequency after an event, and when it stays near its final value."""
+
+    cycle_starts: np.ndarray
+    cycle_frequencies: np.ndarray
+    settled_frequency: float
+    settle_time: float
+    tolerance: float
+
+
+def clock_figures(
+    time, signal, supply: float, start: float, stop: float, minimum_cycles: int = 3
+) -> ClockFigures:
+    """Periods, mean frequency and duty cycles of the whole cycles between start and stop."""
+    rising = full_swing_edges(time, signal, supply, "rising")
+    falling = full_swing_edges(time, signal, supply, "falling")
+
+    # Keep the edges inside the window
+    rising = rising[(rising >= start) & (rising <= stop)]
+    cycles = rising.size - 1
+    if cycles < max(minimum_cycles, 1):
+        raise MeasurementError(
+            f"{max(cycles, 0)} whole cycle(s) between {start:.6g} and {stop:.6g} s, "
+            f"at least {minimum_cycles} needed"
+        )
+
+    # Measure each cycle
+    periods = np.diff(rising)
+    falls = falling[np.searchsorted(falling, rising[:-1], side="right")]
+    high_times = falls - rising[:-1]
+    return ClockFigures(rising_edges=rising, periods=periods, duty_cycles=high_times / periods)
+
+
+def settling(
+    rising_edges,
+    event_time: float,
+    settled_cycles: int,
+    tolerance: float = 0.02,
+    extra_cycles: int = 3,
+) -> Settling:
+    """Settled frequency (last settled_cycles cycles) and settle time after event_time.
+
+    The settle time runs from the event to the start of the first cycle from which
+    every later cycle is within tolerance of the settled frequency.
+    """
+    if settled_cycles < 1 or extra_cycles < 0 or not tolerance > 0:
+        raise ValueError("settled_cycles must be at least 1, extra_cycles not negative, tolerance positive")
+    edges = np.asarray(rising_edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("edge times must be finite and increasing")
+
+    # Keep the cycles after the event
+    edges = edges[edges >= event_time]
+    cycles = edges.size - 1
+    if cycles < settled_cycles + extra_cycles:
+        raise MeasurementError(
+            f"{max(cycles, 0)} cycle(s) after {event_time:.6g} s, "
+            f"at least {settled_cycles + extra_cycles} needed to judge settling"
+        )
+
+    # Average the last cycles
+    frequencies = 1.0 / np.diff(edges)
+    settled = settled_cycles / (edges[-1] - edges[-1 - settled_cycles])
+
+    # Find the last cycle outside tolerance
+    outside = np.flatnonzero(np.abs(frequencies - settled) > tolerance * settled)
+    first_settled = 0 if outside.size == 0 else int(outside[-1]) + 1
+    if first_settled > cycles - settled_cycles:
+        raise MeasurementError(
+            f"frequency does not settle within {tolerance:.1%} of {settled:.6g} Hz "
+            f"before the last {settled_cycles} cycles of the record"
+        )
+
+    return Settling(
+        cycle_starts=edges[:-1],
+        cycle_frequencies=frequencies,
+        settled_frequency=float(settled),
+        settle_time=float(edges[first_settled] - event_time),
+        tolerance=tolerance,
+    )

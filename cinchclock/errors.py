@@ -1,0 +1,5 @@
+"""Measurement errors."""
+
+
+class MeasurementError(Exception):
+    """A record cannot give the figure that was asked of it."""
