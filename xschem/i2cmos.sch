@@ -13,7 +13,7 @@ T {tail mirror diode} 1420 150 0 0 0.25 0.25 {}
 T {park pull-up, turns every tail off} 1750 150 0 0 0.25 0.25 {}
 T {first stage, B on the side that makes a parked ring read low} 420 220 0 0 0.4 0.4 {}
 T {80 uA tail} 430 490 0 0 0.25 0.25 {}
-T {triode load, long enough to hold its resistance at slow and hot} 1420 490 0 0 0.25 0.25 {}
+T {triode load, long enough to hold its resistance at slow} 1420 490 0 0 0.25 0.25 {}
 T {second stage} 420 560 0 0 0.4 0.4 {}
 T {two mirror-image comparators, so both phases see the same loads} 420 900 0 0 0.4 0.4 {}
 T {park holds Y low} 1090 1430 0 0 0.25 0.25 {}
@@ -318,8 +318,8 @@ C {lab_pin.sym} 1240 320 0 1 {name=l30 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 1240 460 0 1 {name=l31 sig_type=std_logic lab=c1p}
 C {lab_pin.sym} 1330 390 0 1 {name=l32 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1550 390 0 0 {name=Mr1a
-l=0.8u
-w=0.5u
+l=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -330,8 +330,8 @@ C {lab_pin.sym} 1570 320 0 1 {name=l34 sig_type=std_logic lab=c1n}
 C {lab_pin.sym} 1570 460 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1660 390 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1891 390 0 0 {name=Mr1b
-l=0.8u
-w=0.5u
+l=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -378,8 +378,8 @@ C {lab_pin.sym} 1240 660 0 1 {name=l50 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 1240 800 0 1 {name=l51 sig_type=std_logic lab=c2p}
 C {lab_pin.sym} 1330 730 0 1 {name=l52 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1550 730 0 0 {name=Mr2a
-l=0.8u
-w=0.5u
+l=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -390,8 +390,8 @@ C {lab_pin.sym} 1570 660 0 1 {name=l54 sig_type=std_logic lab=c2n}
 C {lab_pin.sym} 1570 800 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1660 730 0 1 {name=l56 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 730 0 0 {name=Mr2b
-l=0.8u
-w=0.5u
+l=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -23,7 +23,10 @@ def supply() -> float:
     text = os.environ.get("SIGNOFF_VDD")
     if not text:
         raise MeasurementError("SIGNOFF_VDD is not set")
-    return float(text)
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_VDD is not a number: {text!r}") from None
 
 
 def record(name: str, required=()):
@@ -48,7 +51,10 @@ def steps(time, signal, threshold: float) -> np.ndarray:
 def report(figures) -> None:
     """Print a mapping of figures, or a list of (name, value) pairs where a name repeats."""
     pairs = list(figures.items()) if isinstance(figures, dict) else list(figures)
-    lines = [format_figure(name, value) for name, value in pairs]
+    try:
+        lines = [format_figure(name, value) for name, value in pairs]
+    except ValueError as error:
+        raise MeasurementError(str(error)) from None
     print("\n".join(lines))
     sys.stdout.flush()
 
@@ -56,8 +62,7 @@ def report(figures) -> None:
 def main(measure) -> None:
     """Run a measure function and turn a measurement error into a failed run."""
     try:
-        figures = measure()
+        report(measure())
     except MeasurementError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         sys.exit(1)
-    report(figures)

@@ -2,15 +2,17 @@
 
 from cinchclock.benches.common import first_crossing, main, record, supply
 from cinchclock.clock import clock_figures
+from cinchclock.errors import MeasurementError
 from cinchclock.waveform import crossings
 
 
 def ring_frequency(time, positive, negative, start, stop) -> float:
-    rises = crossings(time, positive - negative, 0.0, "rising")
-    rises = rises[(rises >= start) & (rises <= stop)]
-    if rises.size < 3:
-        return float("nan")
-    return (rises.size - 1) / float(rises[-1] - rises[0])
+    """Frequency of a differential ring tap from both directions of its zero crossings."""
+    found = crossings(time, positive - negative, 0.0, "either")
+    found = found[(found >= start) & (found <= stop)]
+    if found.size < 3:
+        raise MeasurementError(f"the ring crosses over {found.size} time(s) in the window, at least 3 needed")
+    return (found.size - 1) / (2.0 * float(found[-1] - found[0]))
 
 
 def measure() -> dict:

@@ -21,11 +21,16 @@ TRANSITIONS = 4
 def measure() -> dict:
     table = record("wave.txt", required=["v(ring)"])
     time, ring = table.scale, table["v(ring)"]
-    text = (run_folder() / "run.log").read_text(errors="replace")
-    found = re.findall(r"(?m)^onoise_total\s*=\s*(\S+)", text)
+    log = run_folder() / "run.log"
+    if not log.is_file():
+        raise MeasurementError(f"{log} not found")
+    found = re.findall(r"(?m)^onoise_total\s*=\s*(\S+)", log.read_text(errors="replace"))
     if not found:
         raise MeasurementError("run.log holds no onoise_total")
-    noise = float(found[-1])
+    try:
+        noise = float(found[-1])
+    except ValueError:
+        raise MeasurementError(f"onoise_total is not a number: {found[-1]!r}") from None
 
     # Take the slope at the last zero crossings of the ring signal
     edges = crossings(time, ring, 0.0, "either")

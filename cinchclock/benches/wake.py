@@ -41,6 +41,8 @@ def measure():
         raise MeasurementError("READY did not rise after the second release")
     pulse = first_pulse_after(high_pulses(time, table["v(clk_out)"], vdd), float(ready[0]))
     periods = np.diff(edges[edges > ready[0]])[:8]
+    if periods.size == 0:
+        raise MeasurementError("clk_int has no whole cycle after READY")
     pairs += [("ready_ns", (ready[0] - release) * 1e9), ("first_pulse_ps", pulse.width * 1e12),
               ("first_pulse_pct", pulse.width / float(np.mean(periods)) * 100)]
     return pairs

@@ -48,4 +48,4 @@ ngspice reduces trtol to 1 when XSPICE devices are present, and the whole macro 
 
 ## Converter stages without headroom at slow
 
-The first loads of the two PMOS-input stages were 0.15 um by 0.25 um NMOS in triode. At slow and -40 C their resistance rose so far that the first stage's outputs sat at 0.83 V, the second stage had no headroom left and clk_int stopped, at both ends of the range. The loads are now 0.5 um by 0.8 um, whose resistance moves much less over the corners, and the outputs sit near 0.2 V at slow, hot and typical.
+The first loads of the two PMOS-input stages were 0.15 um by 0.25 um NMOS in triode. At slow and -40 C their resistance rose so far that the first stage's outputs sat at 0.83 V, the second stage had no headroom left and clk_int stopped, at both ends of the range. Loads of 0.5 um by 0.8 um held the outputs near 0.2 V at slow, hot and typical, but their capacitance stopped the converter at the top of the range at typical and fast, and its offset stopped nine of ten mismatch samples at typical. The loads are now 0.3 um by 0.5 um, which keeps slow at -40 C working and leaves slow at 85 C and the mismatch samples as open rows.
