@@ -49,7 +49,7 @@ PD clears READY at once. READY's fall reaches GATE on rising edges of clk_int, s
 
 ## Results
 
-All figures below come from `signoff run signoff/cinchclock.toml` on this commit, with every block simulated from its schematic netlist (no layout is drawn yet). Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. Where a corner gave no figure, the reason is in `signoff/pending`.
+All figures below come from `signoff run signoff/cinchclock.toml` in the CI run of this commit, with every block simulated from its schematic netlist (no layout is drawn yet). Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. Where a corner gave no figure, the reason is in `signoff/pending`.
 
 | Figure | Limit | Measured | Bench and corners |
 |---|---|---|---|
@@ -61,7 +61,7 @@ All figures below come from `signoff run signoff/cinchclock.toml` on this commit
 | Duty cycle over 10 mismatch samples | 42 to 58% | 50.1 to 53.4% in one sample | duty, typical; nine samples give no figure |
 | First full-swing edge after PD falls | at most 20 ns | 3.6 ns at typical, 7.5 ns at slow | wake; no figure at fast |
 | Frequency within 2% of settled | by 150 ns | 58 ns at typical, 69 ns at slow | wake; no figure at fast |
-| READY after release at VCTRL = VDD | none | 202 ns | span, typical 85 C |
+| READY after release at VCTRL = VDD | none | 195 ns, first CLK_OUT pulse 415 ps wide | wake, typical |
 | Power-down current | at most 5 uA | 0.065 uA at typical, 0.052 uA at slow, 0.87 uA at fast | pd |
 | Last CLK_OUT pulse after PD rises, PD at 0.1, 0.45 and 0.8 of a period | at least 90% of a whole pulse (own row) | 99.99 to 100.11%, no runt | pd, typical |
 | Start-up at VCTRL = VDD over 30 mismatch samples | at least 1.0 GHz | 6 samples settle, at 0.37 to 1.09 GHz | startup, slow; 24 samples give no figure |
@@ -93,19 +93,19 @@ Other targets run the same benches elsewhere: `make corners` at the slow and fas
 
 ## CI
 
-`.ci/run` installs the Python packages, builds the netlists and the sequencer library, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints the pending list. The sign-off step of this commit took 29 minutes on 8 cores, 225 CPU-minutes in all. Each ngspice run is single-threaded, so its wall time is its CPU time.
+`.ci/run` installs the Python packages, builds the netlists and the sequencer library, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints the pending list. On a fresh clone with an empty HOME it took 25 minutes on 8 cores and ended SIGNOFF OPEN, with 194 CPU-minutes of ngspice runs. Each ngspice run is single-threaded, so its wall time is its CPU time.
 
 | Bench | Runs | CPU seconds per run (mean) | CPU seconds per run (longest) |
 |---|---|---|---|
-| duty | 13 | 502 | 587 |
-| wake | 3 | 400 | 663 |
-| supply | 1 | 307 | 307 |
-| linearity | 1 | 306 | 306 |
-| span | 6 | 292 | 403 |
-| pd | 6 | 239 | 251 |
-| function | 3 | 227 | 241 |
-| startup | 30 | 40 | 65 |
-| jitter | 3 | 27 | 37 |
+| duty | 13 | 416 | 472 |
+| wake | 3 | 343 | 568 |
+| supply | 1 | 281 | 281 |
+| span | 6 | 271 | 383 |
+| linearity | 1 | 266 | 266 |
+| function | 3 | 214 | 223 |
+| pd | 6 | 209 | 213 |
+| startup | 30 | 34 | 59 |
+| jitter | 3 | 28 | 37 |
 | stability | 3 | 2 | 2 |
 
-The duty bench and its ten mismatch samples take half of the CPU time, because each run waits for READY and then searches 1.0 and 0.5 GHz by the secant method. The design review and the design notes are under `doc/`.
+The duty bench and its ten mismatch samples take more than a third of the CPU time, because each run waits for READY and then searches 1.0 and 0.5 GHz by the secant method. The design review and the design notes are under `doc/`.
