@@ -1,7 +1,10 @@
 # cinchclock
 
 SIGNOFF_CONFIG := signoff/cinchclock.toml
-LEAVES := vtoi replica_bias delay_cell gm_cell combiner current_amp i2cmos park_delay
+CORE_CONFIG := signoff/cinchclock_core.toml
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LEAVES := vtoi replica_bias delay_cell gm_cell combiner current_amp i2cmos duty_loop park_delay
 NETLISTS := $(LEAVES:%=build/%.spice)
 COSIM := build/rtl/wake_sequencer_cosim.so
 
@@ -10,9 +13,9 @@ VDD ?= 1.08
 TEMP ?= -40
 SAMPLES ?= 10
 
-.PHONY: build typ corners mc wake test signoff clean layout pex model datasheet
+.PHONY: build typ corners mc wake test signoff clean layout pex model datasheet picture
 
-build: $(NETLISTS) $(COSIM)
+build: $(NETLISTS) $(COSIM) build/layout/vco_core.gds
 
 build/%.spice: xschem/%.sch xschem/netlist.sh
 	bash xschem/netlist.sh $* build
@@ -42,7 +45,25 @@ test: build
 signoff: build
 	signoff run $(SIGNOFF_CONFIG)
 
-layout pex model datasheet:
+# draw the core and its picture, then check it with DRC and LVS
+layout: build/layout/vco_core.gds
+	signoff run $(CORE_CONFIG) --only drc,lvs
+
+# copy the layout picture that layout/picture.py draws into the documents
+picture: build/layout/vco_core.gds
+	cp build/layout/vco_core.png doc/vco_core_layout.png
+
+build/layout/vco_core.gds: layout/vco_core.tcl
+	$(MAGIC) layout/vco_core.tcl
+	$(PYTHON_EXE) layout/picture.py
+
+# extract the core and rerun its bench and the macro benches on it
+pex: build build/layout/vco_core.gds
+	signoff extract $(CORE_CONFIG) vco_core
+	signoff run $(CORE_CONFIG)
+	signoff sim $(SIGNOFF_CONFIG) span duty function --corner typ,slow,fast --samples 0
+
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

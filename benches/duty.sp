@@ -25,7 +25,12 @@ delete all
 stop when time > $&mark
 resume
 let start = mark - 8n
+let period = 0
 meas tran period trig v(xdut.clk_int) val=$&half rise=1 td=$&start targ v(xdut.clk_int) val=$&half rise=5 td=$&start
+if period <= 0
+  echo "search: clk_int gave no period at VCTRL = VDD"
+  let period = 1
+end
 let previous_v = supply
 let previous_f = 4 / period
 let guess = 0.55 * supply
@@ -43,9 +48,18 @@ while index < 2
     stop when time > $&mark
     resume
     let start = mark - 12n
+    let period = 0
     meas tran period trig v(xdut.clk_int) val=$&half rise=1 td=$&start targ v(xdut.clk_int) val=$&half rise=4 td=$&start
+    if period <= 0
+      echo "search: clk_int gave no period at VCTRL = $&present_v V"
+      break
+    end
     let present_f = 3 / period
     if abs(present_f / target - 1) < 0.004
+      break
+    end
+    if present_f = previous_f
+      echo "search: no frequency change between two steps"
       break
     end
     let next_v = present_v + (target - present_f) * (present_v - previous_v) / (present_f - previous_f)

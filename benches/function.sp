@@ -23,7 +23,7 @@ resume
 
 * step VCTRL to 0.3 V
 alter vctrl dc = 0.3
-let mark = mark + 110n
+let mark = mark + 200n
 delete all
 stop when time > $&mark
 resume

@@ -17,8 +17,8 @@ xpdbuf pd pd_source bench 0 sg13g2_buf_1
 * the bias path and the running ring
 xpark pd park parkb boost vdd 0 park_delay
 xv vctrl iref vbn boost park parkb vdd 0 vtoi
-xr vbn iref vbp vbp park parkb vdd 0 replica_bias
-xcore vbn vbp iref sum ref park parkb vdd 0 vco_core
+xr vbn iref vbp vbp rep rep park parkb vdd 0 replica_bias
+xcore vbn vbp iref sum dump ref park parkb vdd 0 vco_core
 xwvbn vbn 0 cparasitic c=10f
 xwvbp vbp 0 cparasitic c=10f
 
@@ -27,9 +27,7 @@ vcm cm 0 dc 1
 vnoise cm noise_in dc 0 ac 1
 xcell noise_in cm outp outn vbn vbp park parkb vdd 0 delay_cell
 xnext outp outn next_p next_n vbn vbp park parkb vdd 0 delay_cell
-xgm outp outn gm_sum gm_dump iref parkb 0 gm_cell
-vgm_sum vdd gm_sum dc 0.45
-vgm_dump vdd gm_dump dc 0.45
+xgm outp outn vdd vdd vbn vbp 0 parkb vdd 0 gm_cell
 
 * differential ring tap for the measures
 bring ring 0 v = v(xcore.p1) - v(xcore.n1)

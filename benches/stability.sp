@@ -17,44 +17,35 @@ xpdbuf pd pd_source bench 0 sg13g2_buf_1
 * the blocks of the macro on the bias path, with the ring as the load on VBP
 xpark pd park parkb boost vdd 0 park_delay
 xv vctrl iref vbn boost park parkb vdd 0 vtoi
-xr vbn iref vbp vbpo park parkb vdd 0 replica_bias
-xcore vbn vbp iref sum ref park parkb vdd 0 vco_core
+xr vbn iref vbp vbp rep repf park parkb vdd 0 replica_bias
+xcore vbn vbp iref sum dump ref park parkb vdd 0 vco_core
 xwvbn vbn 0 cparasitic c=10f
 xwvbp vbp 0 cparasitic c=10f
 
-* loop break between the OTA output and VBP, for the two injections
-vprobe vbp vbpo dc 0 ac 1
-iprobe 0 vbp dc 0 ac 0
+* loop break at the follower gate, which every path of the loop passes
+* The inductor closes the loop for the operating point and opens it for AC, and the
+* capacitor brings the injection in, so the break sees only a gate.
+lbreak rep repf 1e6
+cbreak repf inject 10
+vinject inject 0 dc 0 ac 1
 
 .control
+set num_threads=1
 op
 
-* inject at VCTRL = 0, voltage then current
+* inject at VCTRL = 0
 ac dec 40 10k 20g
-alter vprobe ac = 0
-alter iprobe ac = 1
-ac dec 40 10k 20g
+set wr_singlescale
+set wr_vecnames
+let loop = -v(rep) / v(repf)
+wrdata loop_floor.txt loop
 
 * inject at VCTRL = VDD
 let supply = op1.v(vdd)
 alter vctrl dc = $&supply
-alter vprobe ac = 1
-alter iprobe ac = 0
+op
 ac dec 40 10k 20g
-alter vprobe ac = 0
-alter iprobe ac = 1
-ac dec 40 10k 20g
-
-* combine each pair into the return ratio
-set wr_singlescale
-set wr_vecnames
-let voltage_ratio = -ac1.v(vbpo) / ac1.v(vbp)
-let current_ratio = ac2.vprobe#branch / (1 - ac2.vprobe#branch)
-let loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
-wrdata loop_floor.txt loop
-let voltage_ratio = -ac3.v(vbpo) / ac3.v(vbp)
-let current_ratio = ac4.vprobe#branch / (1 - ac4.vprobe#branch)
-let loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+let loop = -v(rep) / v(repf)
 wrdata loop_top.txt loop
 .endc
 

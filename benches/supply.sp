@@ -2,7 +2,7 @@ cinchclock supply-current testbench
 
 .include macro_fixture.spice
 
-* window marker for the script: 1 at 1.0 GHz
+* window marker for the script: 1 at 1.0 GHz, 3 at the same VCTRL with VDD 5% higher
 vwindow window 0 dc 0
 rwindow window 0 1meg
 
@@ -25,7 +25,12 @@ delete all
 stop when time > $&mark
 resume
 let start = mark - 8n
+let period = 0
 meas tran period trig v(xdut.clk_int) val=$&half rise=1 td=$&start targ v(xdut.clk_int) val=$&half rise=5 td=$&start
+if period <= 0
+  echo "search: clk_int gave no period at VCTRL = VDD"
+  let period = 1
+end
 let previous_v = supply
 let previous_f = 4 / period
 let guess = 0.55 * supply
@@ -43,9 +48,18 @@ while index < 1
     stop when time > $&mark
     resume
     let start = mark - 12n
+    let period = 0
     meas tran period trig v(xdut.clk_int) val=$&half rise=1 td=$&start targ v(xdut.clk_int) val=$&half rise=4 td=$&start
+    if period <= 0
+      echo "search: clk_int gave no period at VCTRL = $&present_v V"
+      break
+    end
     let present_f = 3 / period
     if abs(present_f / target - 1) < 0.004
+      break
+    end
+    if present_f = previous_f
+      echo "search: no frequency change between two steps"
       break
     end
     let next_v = present_v + (target - present_f) * (present_v - previous_v) / (present_f - previous_f)
@@ -72,6 +86,20 @@ while index < 1
   let guess = present_v - 0.08
   let index = index + 1
 end
+
+* step VDD up by 5% and mark a second window at the same VCTRL
+let stepped = supply * 1.05
+alter vdd dc = $&stepped
+let mark = mark + 40n
+delete all
+stop when time > $&mark
+resume
+alter vwindow dc = 3
+let mark = mark + 24n
+delete all
+stop when time > $&mark
+resume
+alter vwindow dc = 0
 
 set wr_singlescale
 set wr_vecnames

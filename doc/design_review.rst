@@ -53,8 +53,8 @@ The plan of cinchclock was reviewed before design work by reviewers who had only
      - With PD low while VDD ramps, nothing is reset and runts reach CLK_OUT.
      - medium
      - PD must be high while VDD and IREF ramp. Every flop is reset by PD or by the delayed park.
-     - a wake case with a supply ramp under PD
-     - no, not built yet
+     - a wake case with a supply ramp under PD (supply_ramp bench, own rows supply_ramp_clean, supply_ramp_runts and supply_ramp_count)
+     - yes, at typical
    * - DR-8
      - 1.3 GHz at slow on the schematic, less the extraction loss and mismatch, falls below 1.0 GHz. At fast the unclamped clock reaches 2.3 to 2.9 GHz.
      - high
@@ -70,9 +70,9 @@ The plan of cinchclock was reviewed before design work by reviewers who had only
    * - DR-10
      - A ring laid in one row has a crossed link five times longer than the others, which makes the three output cycles unequal.
      - medium
-     - Equal estimated wire loads on all twelve ring nets. The drawn ring is to be folded into two rows.
+     - The drawn ring is folded into two rows (cells 1 to 3 over 6 to 4), so the crossed link is as short as the others; the extracted ring nets carry 13.9 to 16.2 fF of wiring each (capacitance extraction of `signoff run signoff/cinchclock_core.toml`).
      - duty rows on the extracted core
-     - schematic part yes; layout not built yet
+     - yes: the core is drawn with the ring folded into two rows, and the macro's rows run on its capacitance extraction
    * - DR-11
      - READY comes 272 clk_int cycles after start, and the locked rows imply more simulated time than 30 minutes of CI allow at a plain run.
      - high
@@ -96,4 +96,124 @@ The plan of cinchclock was reviewed before design work by reviewers who had only
      - medium
      - The converter's polarity makes a sum above 1.5 I0 read low, and the park holds clk_int low. The wake bench accepts the first full-swing edge only after the first crossover of ring cell 1.
      - wake bench
+     - yes
+
+Review of the first cut
+-----------------------
+
+The landed first cut was run on a fresh clone and its output path was probed on the schematic. Each finding keeps the run that now covers it; "exists" says whether that run is in the project and what it showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 30 18 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - FC-1
+     - The decision signal after current_amp was 20 to 60 mV peak to peak against a converter offset of about 20 mV sigma; most mismatch samples gave no clock.
+     - high
+     - Limiting Gm cells with two pre-stages, resistive summing loads, a differential current_amp on rsil loads, an NMOS-input converter and a duty loop.
+     - duty and start-up mismatch rows; the crossing probe prints the decision signal at the top of the range
+     - yes; the probe reads 91 to 273 mV peak to peak over the crossings (Crossings, section Results), under the 150 mV peak of the rules, and the mismatch rows are in signoff/pending where they miss
+   * - FC-2
+     - The ring's taps are near sines of 120 to 180 mV, and the single-stage Gm pairs stayed linear.
+     - high
+     - Two gain stages ahead of each steering pair.
+     - core_ratio on the extracted core (core_function row); the crossing probe prints sum minus 1.5 I0
+     - yes; core_function is met at every corner; a bench that prints each Gm cell's output step is not built (signoff/pending, block_benches)
+   * - FC-3
+     - clk_int stopped at fast, -40 C and VCTRL = VDD.
+     - high
+     - The converter was rebuilt; the clamp comes from a 20 uA reference.
+     - span rows at -40 C at every corner; the fast crossings
+     - yes; clk_int runs at fast, -40 C at 1.32 and 1.08 V in the crossing probe
+   * - FC-4
+     - The top at slow, -40 C was 1.15 GHz on the schematic, and slow 85 C gave no figure.
+     - high
+     - Clamp at 80 uA, chosen from three attempts recorded in the design notes.
+     - span rows at slow; the slow 85 C crossing
+     - yes; the extracted top at slow is recorded in the README; the 1.3 GHz schematic target at slow is open (signoff/pending, crossings)
+   * - FC-5
+     - The converter's PMOS-input stages and current_amp's triode loads had no headroom at slow.
+     - high
+     - NMOS-input converter stages on rsil loads; current_amp on rsil loads.
+     - crossings; every slow row
+     - yes; the converter clocks in every crossing
+   * - FC-6
+     - The vtoi control branch was in triode at VCTRL = VDD at slow.
+     - medium
+     - Bottom-sensed control pair under a clamp.
+     - bias_vtoi block bench at slow
+     - the bench exists; it was not run at slow after the clamp change, so FC-6 stands in signoff/pending
+   * - FC-7
+     - Benches that could not fail: the duty search never reported a miss, the span window at 0.3 V held 4 cycles at slow, the duty bench ended in a divide error at slow, and the jitter estimate left the converter out without saying so.
+     - medium
+     - The duty script fails when a window is more than 1% off 1.0 or 0.5 GHz; every window needs 10 cycles; the secant step is guarded; the jitter script says that it covers the ring only.
+     - known-answer tests test_duty_search_miss_fails and test_duty_search_within_tolerance; duty and span at slow
+     - yes
+   * - FC-8
+     - A reference with a finite output resistance gave a NaN operating point; four slow start-up samples stopped with 'timestep too small'; several nodes floated in power-down.
+     - medium
+     - Park pull-ups or pull-downs on every stage output of the new converter, Gm cells and bias blocks.
+     - pd and startup rows with a finite-resistance reference
+     - no: the benches still use an ideal 20 uA source with 1 pF, and the cause of the NaN was not found (signoff/pending, fc8)
+   * - FC-9
+     - READY left the macro straight from the co-simulation bridge.
+     - low
+     - An sg13g2_buf_2 drives READY.
+     - wake bench
+     - yes
+   * - FC-10
+     - CI took 31 minutes on 8 cores.
+     - medium
+     - Shorter benches.
+     - the README's CI table
+     - yes; the extracted core made every run slower, and CI is over 30 minutes (signoff/pending, ci_time)
+
+Review of the revised output path
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 30 18 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - OP-1
+     - A limiting Gm cell switches where its input crosses its own offset; 5.4 mV sigma gives 2 to 3 points of duty sigma.
+     - high
+     - 12u/0.5u first-stage inputs, and a duty loop for the part common to the three output cycles.
+     - duty mismatch rows
+     - yes; the Gm offset is 7.4 mV sigma at typical in a 30-sample lab run, over the 3 mV rule (design notes; signoff/pending, output_path_rules)
+   * - OP-2
+     - A clamp from IREF gives the same current at every corner, so the top spreads with the swing.
+     - high
+     - The swing reference was made flatter in temperature; the clamp is set where the converter clocks at fast.
+     - span rows at both temperatures; the fast crossings
+     - yes; the top spreads 1.52 to 1 over the crossings in the probe (Crossings, section Results)
+   * - OP-3
+     - The summing diodes forced a sum-node pole at 2 to 3 GHz.
+     - high
+     - rsil summing loads of 1.8 kOhm in the combiner.
+     - a decision-signal block bench
+     - the crossing probe prints the decision signal; a pole or edge-rate bench per block is not built (signoff/pending, block_benches)
+   * - OP-4
+     - Drains that follow VDD push the frequency with the supply.
+     - medium
+     - Ring tails of 4u/1u, long vtoi mirror devices.
+     - the supply bench prints supply.pushing_pct_per_v; own row supply_pushing
+     - yes
+   * - OP-5
+     - Longer ring tails load VBN and slow the wake.
+     - medium
+     - Ring tails at 4u/1u with the boost on the PMOS diode of vtoi.
+     - wake rows at slow
      - yes

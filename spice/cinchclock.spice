@@ -6,6 +6,7 @@
 .include ../build/current_amp.spice
 .include ../build/i2cmos.spice
 .include ../build/park_delay.spice
+.include ../build/duty_loop.spice
 
 * The wake_sequencer subcircuit is not defined here. Every testbench defines
 * it from the RTL through d_cosim, so this netlist holds transistors and kit
@@ -18,15 +19,17 @@ xpark pd park parkb boost vdd vss park_delay
 
 * analog chain
 xv vctrl iref vbn boost park parkb vdd vss vtoi
-xr vbn iref vbp vbp park parkb vdd vss replica_bias
-xcore vbn vbp iref sum ref park parkb vdd vss vco_core
-xa sum ref a b vdd vss current_amp
+xr vbn iref vbp vbp rep rep park parkb vdd vss replica_bias
+xcore vbn vbp iref sum dump ref park parkb vdd vss vco_core
+xa sum dump ref a b iref parkb vdd vss current_amp
 xi a b clk_int iref park parkb vdd vss i2cmos
+xd clk_int a b iref park parkb vdd vss duty_loop
 
 * estimated wire loads between blocks
 xwvbn vbn vss cparasitic c=10f
 xwvbp vbp vss cparasitic c=10f
 xwsum sum vss cparasitic c=5f
+xwdump dump vss cparasitic c=5f
 xwref ref vss cparasitic c=5f
 xwa a vss cparasitic c=3f
 xwb b vss cparasitic c=3f
@@ -38,12 +41,15 @@ xwparkb parkb vss cparasitic c=10f
 xdiv1 q1 q1n clk_int q1n parkb vdd vss sg13g2_dfrbp_1
 xdiv2 q2 q2n q1n q2n parkb vdd vss sg13g2_dfrbp_1
 xdiv3 clk_div8 q3n q2n q3n parkb vdd vss sg13g2_dfrbp_1
-xseq clk_div8 pd ready vdd vss wake_sequencer
+xseq clk_div8 pd ready_seq vdd vss wake_sequencer
+
+* drive the READY port from a kit buffer
+xready ready ready_seq vdd vss sg13g2_buf_2
 
 * retime READY into GATE on rising edges of clk_int
 * Only the delayed park resets these flops, so a READY that falls with PD
 * reaches GATE on a clock edge and the last CLK_OUT pulse stays whole.
-xret1 ready_sync ready_sync_n clk_int ready parkb vdd vss sg13g2_dfrbp_1
+xret1 ready_sync ready_sync_n clk_int ready_seq parkb vdd vss sg13g2_dfrbp_1
 xret2 gate gate_n clk_int ready_sync parkb vdd vss sg13g2_dfrbp_1
 
 * clock gate

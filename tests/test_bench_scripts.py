@@ -173,7 +173,8 @@ def test_function_ratio(tmp_path, monkeypatch, vdd, division):
 # Duty and supply records
 
 @lru_cache(maxsize=None)
-def duty_files(vdd, first_duty, second_duty):
+def duty_files(vdd, first_duty, second_duty, scale=1.0):
+    """Duty record whose window clocks run at scale times 1.0 and 0.5 GHz."""
     time = grid(74 * NS)
     marker = stepped(time, 0, [(10 * NS, 1), (34 * NS, 0), (50 * NS, 2)])
 
@@ -184,7 +185,7 @@ def duty_files(vdd, first_duty, second_duty):
     measured[14.3] = first_duty
     measured[56.3] = second_duty
     for _ in range(CYCLE_LIMIT):
-        period = 1 * NS if rises[-1] < 38 * NS else 2 * NS
+        period = (1 * NS if rises[-1] < 38 * NS else 2 * NS) / scale
         widths.append(measured.get(round(rises[-1] / NS, 1), 0.3) * period)
         if rises[-1] + period > time[-1]:
             break
@@ -223,11 +224,32 @@ def test_duty(tmp_path, monkeypatch, vdd, first_duty, second_duty):
     check(figures, "sum_step_500mhz_mv", 120.0)
 
 
+@pytest.mark.parametrize("scale", [0.985, 1.015])
+def test_duty_search_miss_fails(tmp_path, monkeypatch, scale):
+    use_run(tmp_path, monkeypatch, duty_files(1.2, 0.5, 0.5, scale), 1.2)
+    print(f"duty with both windows {scale - 1:+.1%} off target: expecting a measurement error")
+    with pytest.raises(MeasurementError, match="off its target"):
+        duty.measure()
+
+
+@pytest.mark.parametrize("scale", [0.993, 1.007])
+def test_duty_search_within_tolerance(tmp_path, monkeypatch, scale):
+    use_run(tmp_path, monkeypatch, duty_files(1.2, 0.5, 0.5, scale), 1.2)
+    figures = duty.measure()
+    print(f"duty with both windows {scale - 1:+.1%} off target:")
+    check(figures, "f_1ghz_ghz", scale)
+    check(figures, "f_500mhz_ghz", 0.5 * scale)
+
+
 @lru_cache(maxsize=None)
-def supply_files(vdd):
-    time = grid(40 * NS)
-    rises = np.arange(40) * NS + 2.3 * NS
-    edges = half_duty(rises[rises < time[-1]])
+def supply_files(vdd, pushing=0.25):
+    """Supply record whose clock moves by pushing (per volt) once VDD steps up 5% at 36 ns."""
+    time = grid(64 * NS)
+    rises = list(np.arange(34) * NS + 2.3 * NS)
+    stepped_period = NS / (1 + pushing * 0.05 * vdd)
+    while rises[-1] + stepped_period < time[-1]:
+        rises.append(rises[-1] + stepped_period)
+    edges = half_duty(np.array(rises))
     clock = logic(time, edges, vdd)
 
     # Draw 1.85 mA in the window plus clock ripple, a start spike and 3.2 mA outside
@@ -238,7 +260,7 @@ def supply_files(vdd):
         "v(clk_out)": clock,
         "v(ready)": logic(time, [1.5 * NS], vdd),
         "v(vctrl)": stepped(time, vdd, [(6 * NS, 0.62 * vdd)]),
-        "v(window)": stepped(time, 0, [(10 * NS, 1), (34 * NS, 0)]),
+        "v(window)": stepped(time, 0, [(10 * NS, 1), (34 * NS, 0), (40 * NS, 3), (62 * NS, 0)]),
         "v(xdut.clk_int)": logic(time, np.array(edges) - 0.15 * NS, vdd),
         "i(vdd)": -current,
     }
@@ -252,6 +274,15 @@ def test_supply(tmp_path, monkeypatch, vdd):
     print(f"supply at {vdd} V:")
     check(figures, "idd_ma", 1.85)
     check(figures, "f_ghz", 1.0)
+    check(figures, "pushing_pct_per_v", 25.0, rel=2e-3)
+
+
+@pytest.mark.parametrize("pushing", [-0.4, 0.1])
+def test_supply_pushing_sign_and_size(tmp_path, monkeypatch, pushing):
+    use_run(tmp_path, monkeypatch, supply_files(1.2, pushing), 1.2)
+    figures = supply.measure()
+    print(f"supply with {pushing:.0%}/V of pushing:")
+    check(figures, "pushing_pct_per_v", pushing * 100, rel=2e-3)
 
 
 # Wake, power-down and start-up records

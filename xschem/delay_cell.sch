@@ -5,35 +5,34 @@ V {}
 S {}
 E {}
 T {delay_cell: current-mode ring stage} 40 -260 0 0 0.6 0.6 {}
-T {pair, overdrive under 100 mV at the top current} 430 100 0 0 0.25 0.25 {}
-T {tail, I_cont} 1177 100 0 0 0.25 0.25 {}
-T {load, narrow so it stays near triode} 1507 100 0 0 0.25 0.25 {}
+T {pair, wide for gain at the smallest swing} 430 100 0 0 0.25 0.25 {}
+T {tail, long against supply pushing} 1090 100 0 0 0.25 0.25 {}
+T {load, reaches the top current at slow} 1420 100 0 0 0.25 0.25 {}
 T {park switches with dummies, so both outputs see the same junctions} 420 170 0 0 0.4 0.4 {}
 T {park pulls OUTP to VDD} 430 440 0 0 0.25 0.25 {}
 T {dummy} 760 440 0 0 0.25 0.25 {}
 T {park pulls OUTN to VSS} 1090 440 0 0 0.25 0.25 {}
 T {dummy} 1420 440 0 0 0.25 0.25 {}
-T {estimated wire loads, equal on every ring net} 420 510 0 0 0.4 0.4 {}
 N 500 0 540 0 {lab=inp}
 N 580 -70 580 -30 {lab=outn}
 N 580 30 580 70 {lab=tail}
 N 580 0 670 0 {lab=vss}
-N 917 0 957 0 {lab=inn}
-N 997 -70 997 -30 {lab=outp}
-N 997 30 997 70 {lab=tail}
-N 997 0 1087 0 {lab=vss}
-N 1247 0 1287 0 {lab=vbn}
-N 1327 -70 1327 -30 {lab=tail}
-N 1327 30 1327 70 {lab=vss}
-N 1327 0 1417 0 {lab=vss}
-N 1577 0 1617 0 {lab=vbp}
-N 1657 -70 1657 -30 {lab=vdd}
-N 1657 30 1657 70 {lab=outn}
-N 1657 0 1747 0 {lab=vdd}
-N 1910 0 1950 0 {lab=vbp}
-N 1990 -70 1990 -30 {lab=vdd}
-N 1990 30 1990 70 {lab=outp}
-N 1990 0 2080 0 {lab=vdd}
+N 830 0 870 0 {lab=inn}
+N 910 -70 910 -30 {lab=outp}
+N 910 30 910 70 {lab=tail}
+N 910 0 1000 0 {lab=vss}
+N 1160 0 1200 0 {lab=vbn}
+N 1240 -70 1240 -30 {lab=tail}
+N 1240 30 1240 70 {lab=vss}
+N 1240 0 1330 0 {lab=vss}
+N 1490 0 1530 0 {lab=vbp}
+N 1570 -70 1570 -30 {lab=vdd}
+N 1570 30 1570 70 {lab=outn}
+N 1570 0 1660 0 {lab=vdd}
+N 1820 0 1860 0 {lab=vbp}
+N 1900 -70 1900 -30 {lab=vdd}
+N 1900 30 1900 70 {lab=outp}
+N 1900 0 1990 0 {lab=vdd}
 N 500 340 540 340 {lab=parkb}
 N 580 270 580 310 {lab=vdd}
 N 580 370 580 410 {lab=outp}
@@ -50,10 +49,6 @@ N 1490 340 1530 340 {lab=vss}
 N 1570 270 1570 310 {lab=outp}
 N 1570 370 1570 410 {lab=vss}
 N 1570 340 1660 340 {lab=vss}
-N 560 610 560 650 {lab=outp}
-N 560 710 560 750 {lab=vss}
-N 890 610 890 650 {lab=outn}
-N 890 710 890 750 {lab=vss}
 C {ipin.sym} 120 0 0 0 {name=p1 lab=inp sim_pinnumber=1}
 C {ipin.sym} 120 40 0 0 {name=p2 lab=inn sim_pinnumber=2}
 C {opin.sym} 120 80 0 0 {name=p3 lab=outp sim_pinnumber=3}
@@ -66,7 +61,7 @@ C {iopin.sym} 120 320 0 0 {name=p9 lab=vdd sim_pinnumber=9}
 C {iopin.sym} 120 360 0 0 {name=p10 lab=vss sim_pinnumber=10}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 0 0 0 {name=M1
 l=0.13u
-w=8u
+w=10u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -76,54 +71,54 @@ C {lab_pin.sym} 500 0 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 580 -70 0 1 {name=l2 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 580 70 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 670 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 977 0 0 0 {name=M2
+C {sg13g2_pr/sg13_lv_nmos.sym} 890 0 0 0 {name=M2
 l=0.13u
-w=8u
+w=10u
 ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 917 0 0 0 {name=l5 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 997 -70 0 1 {name=l6 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 997 70 0 1 {name=l7 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1087 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1307 0 0 0 {name=Mt
-l=0.26u
-w=8u
+C {lab_pin.sym} 830 0 0 0 {name=l5 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 910 -70 0 1 {name=l6 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 910 70 0 1 {name=l7 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1000 0 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 0 0 0 {name=Mt
+l=1u
+w=4u
 ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1247 0 0 0 {name=l9 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1327 -70 0 1 {name=l10 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1327 70 0 1 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1417 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1637 0 0 0 {name=Ml1
+C {lab_pin.sym} 1160 0 0 0 {name=l9 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1240 -70 0 1 {name=l10 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1240 70 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1330 0 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1550 0 0 0 {name=Ml1
 l=0.13u
-w=2u
+w=1.4u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1577 0 0 0 {name=l13 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1657 -70 0 1 {name=l14 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1657 70 0 1 {name=l15 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1747 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1970 0 0 0 {name=Ml2
+C {lab_pin.sym} 1490 0 0 0 {name=l13 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1570 -70 0 1 {name=l14 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1570 70 0 1 {name=l15 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1660 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 0 0 0 {name=Ml2
 l=0.13u
-w=2u
+w=1.4u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1910 0 0 0 {name=l17 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1990 -70 0 1 {name=l18 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1990 70 0 1 {name=l19 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2080 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 0 0 0 {name=l17 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1900 -70 0 1 {name=l18 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 70 0 1 {name=l19 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1990 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 340 0 0 {name=Mpu
 l=0.13u
 w=0.5u
@@ -172,17 +167,3 @@ C {lab_pin.sym} 1490 340 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1570 270 0 1 {name=l34 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1570 410 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1660 340 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 560 680 0 0 {name=Cwp
-model=cparasitic
-C=4f
-spiceprefix=X
-}
-C {lab_pin.sym} 560 610 0 1 {name=l37 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 560 750 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 890 680 0 0 {name=Cwn
-model=cparasitic
-C=4f
-spiceprefix=X
-}
-C {lab_pin.sym} 890 610 0 1 {name=l39 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 890 750 0 1 {name=l40 sig_type=std_logic lab=vss}

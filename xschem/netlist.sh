@@ -4,13 +4,14 @@ set -euo pipefail
 
 declare -A PORTS=(
   [vtoi]="vctrl iref vbn boost park parkb vdd vss"
-  [replica_bias]="vbn iref vbp vbpo park parkb vdd vss"
+  [replica_bias]="vbn iref vbp vbpo rep repf park parkb vdd vss"
   [delay_cell]="inp inn outp outn vbn vbp park parkb vdd vss"
-  [gm_cell]="inp inn sum dump iref parkb vss"
-  [combiner]="sum dump qsum qdump ref iref parkb vdd vss"
-  [current_amp]="sum ref a b vdd vss"
+  [gm_cell]="inp inn sum dump vbn vbp iref parkb vdd vss"
+  [combiner]="sum dump ref iref parkb vdd vss"
+  [current_amp]="sum dump ref a b iref parkb vdd vss"
   [i2cmos]="a b clk iref park parkb vdd vss"
   [park_delay]="pd park parkb boost vdd vss"
+  [duty_loop]="clk a b iref park parkb vdd vss"
 )
 
 fail() {

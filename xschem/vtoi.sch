@@ -5,86 +5,140 @@ V {}
 S {}
 E {}
 T {vtoi: control voltage to tail bias} 40 -260 0 0 0.6 0.6 {}
-T {IREF diode, two half units} 420 -120 0 0 0.4 0.4 {}
-T {half unit, long L for matching across the array} 430 150 0 0 0.25 0.25 {}
-T {second half unit, 20 uA in the pair} 847 150 0 0 0.25 0.25 {}
-T {floor current} 420 220 0 0 0.4 0.4 {}
-T {about IREF/10, keeps the ring running at VCTRL = 0} 430 490 0 0 0.25 0.25 {}
-T {park switch, opens the floor branch} 870 490 0 0 0.25 0.25 {}
-T {control device over its clamp} 420 560 0 0 0.4 0.4 {}
-T {two half units, saturates at the clamp current} 430 830 0 0 0.25 0.25 {}
-T {short L keeps it off at 0.3 V at fast and hot} 854 830 0 0 0.25 0.25 {}
-T {park switch, opens the VCTRL branch} 1256 830 0 0 0.25 0.25 {}
-T {start-up boost} 420 900 0 0 0.4 0.4 {}
-T {boost switch, closed for a few ns after release} 430 1170 0 0 0.25 0.25 {}
-T {half unit of boost current} 847 1170 0 0 0.25 0.25 {}
-T {half unit of boost current} 1177 1170 0 0 0.25 0.25 {}
-T {PMOS mirror into the tail diode} 420 1240 0 0 0.4 0.4 {}
-T {sum diode, L for matching with the mirror} 430 1510 0 0 0.25 0.25 {}
-T {park pull-up, turns the mirror off} 801 1510 0 0 0.25 0.25 {}
-T {unity mirror into the tail diode} 1131 1510 0 0 0.25 0.25 {}
-T {same as a ring tail, so every tail copies I_cont} 1461 1510 0 0 0.25 0.25 {}
-T {park pull-down on VBN} 1885 1510 0 0 0.25 0.25 {}
-N 500 50 540 50 {lab=iref}
-N 580 -20 580 20 {lab=iref}
-N 580 80 580 120 {lab=vss}
-N 580 50 670 50 {lab=vss}
-N 917 50 957 50 {lab=iref}
-N 997 -20 997 20 {lab=iref}
-N 997 80 997 120 {lab=vss}
-N 997 50 1087 50 {lab=vss}
-N 500 390 540 390 {lab=iref}
-N 580 320 580 360 {lab=fl}
-N 580 420 580 460 {lab=vss}
-N 580 390 670 390 {lab=vss}
-N 940 390 980 390 {lab=parkb}
-N 1020 320 1020 360 {lab=dsum}
-N 1020 420 1020 460 {lab=fl}
-N 1020 390 1110 390 {lab=vss}
-N 500 730 540 730 {lab=iref}
-N 580 660 580 700 {lab=src}
-N 580 760 580 800 {lab=vss}
-N 580 730 670 730 {lab=vss}
-N 924 730 964 730 {lab=vctrl}
-N 1004 660 1004 700 {lab=dv}
-N 1004 760 1004 800 {lab=src}
-N 1004 730 1094 730 {lab=vss}
-N 1326 730 1366 730 {lab=parkb}
-N 1406 660 1406 700 {lab=dsum}
-N 1406 760 1406 800 {lab=dv}
-N 1406 730 1496 730 {lab=vss}
-N 500 1070 540 1070 {lab=boost}
-N 580 1000 580 1040 {lab=dsum}
-N 580 1100 580 1140 {lab=bst}
-N 580 1070 670 1070 {lab=vss}
-N 917 1070 957 1070 {lab=iref}
-N 997 1000 997 1040 {lab=bst}
-N 997 1100 997 1140 {lab=vss}
-N 997 1070 1087 1070 {lab=vss}
-N 1247 1070 1287 1070 {lab=iref}
-N 1327 1000 1327 1040 {lab=bst}
-N 1327 1100 1327 1140 {lab=vss}
-N 1327 1070 1417 1070 {lab=vss}
-N 500 1410 540 1410 {lab=dsum}
-N 580 1340 580 1380 {lab=vdd}
-N 580 1440 580 1480 {lab=dsum}
-N 580 1410 670 1410 {lab=vdd}
-N 871 1410 911 1410 {lab=parkb}
-N 951 1340 951 1380 {lab=vdd}
-N 951 1440 951 1480 {lab=dsum}
-N 951 1410 1041 1410 {lab=vdd}
-N 1201 1410 1241 1410 {lab=dsum}
-N 1281 1340 1281 1380 {lab=vdd}
-N 1281 1440 1281 1480 {lab=vbn}
-N 1281 1410 1371 1410 {lab=vdd}
-N 1531 1410 1571 1410 {lab=vbn}
-N 1611 1340 1611 1380 {lab=vbn}
-N 1611 1440 1611 1480 {lab=vss}
-N 1611 1410 1701 1410 {lab=vss}
-N 1955 1410 1995 1410 {lab=park}
-N 2035 1340 2035 1380 {lab=vbn}
-N 2035 1440 2035 1480 {lab=vss}
-N 2035 1410 2125 1410 {lab=vss}
+T {IREF diode, two half units} 420 -170 0 0 0.4 0.4 {}
+T {half unit, long L for matching across the array} 430 100 0 0 0.25 0.25 {}
+T {second half unit, 20 uA in the pair} 760 100 0 0 0.25 0.25 {}
+T {PMOS reference for clamp and floor} 420 170 0 0 0.4 0.4 {}
+T {two IREF units in parallel give 20 uA, so pb settles in a few ns} 430 440 0 0 0.25 0.25 {}
+T {second unit, in parallel} 760 440 0 0 0.25 0.25 {}
+T {park switch, opens the reference branch} 1090 440 0 0 0.25 0.25 {}
+T {park pull-up, turns clamp and floor off} 1420 440 0 0 0.25 0.25 {}
+T {reference diode, 16 fingers of 1u/1u, small gate area for a fast pb} 1750 440 0 0 0.25 0.25 {}
+T {Clamp and control pair} 420 510 0 0 0.4 0.4 {}
+T {16 fingers, as the reference: 20 uA limit, 80 uA at the output, under what the loads carry at slow} 430 780 0 0 0.25 0.25 {}
+T {reservoir, charged to VDD when parked, primes the control branch on release} 760 780 0 0 0.25 0.25 {}
+T {park switch, opens the VCTRL branch} 1090 780 0 0 0.25 0.25 {}
+T {upper half of the VCTRL pair, wide so the lower half sets the current} 1420 780 0 0 0.25 0.25 {}
+T {lower half, sets gain and the low end at fast} 1750 780 0 0 0.25 0.25 {}
+T {Sense mirror with cascodes on iref} 420 850 0 0 0.4 0.4 {}
+T {input cascode, matches the output drain voltage} 430 1120 0 0 0.25 0.25 {}
+T {sense device of the control current} 760 1120 0 0 0.25 0.25 {}
+T {output cascode, keeps VDD off the copy} 1090 1120 0 0 0.25 0.25 {}
+T {unity copy into the PMOS diode} 1420 1120 0 0 0.25 0.25 {}
+T {park pull-down on the sense gate} 1750 1120 0 0 0.25 0.25 {}
+T {PMOS mirror, gain of four, and floor} 420 1190 0 0 0.4 0.4 {}
+T {PMOS diode, 2 fingers of 5u/2u} 430 1460 0 0 0.25 0.25 {}
+T {8 fingers, long L for supply pushing} 760 1460 0 0 0.25 0.25 {}
+T {park pull-up, turns the mirror off} 1090 1460 0 0 0.25 0.25 {}
+T {park switch, opens the floor} 1420 1460 0 0 0.25 0.25 {}
+T {floor, 2 reference fingers, 2.5 uA} 1750 1460 0 0 0.25 0.25 {}
+T {Tail diode and start-up boost} 420 1530 0 0 0.4 0.4 {}
+T {same as a ring tail, so every tail copies I_cont} 430 1800 0 0 0.25 0.25 {}
+T {park pull-down on VBN} 760 1800 0 0 0.25 0.25 {}
+T {boost switch, closed for a few ns after release} 1090 1800 0 0 0.25 0.25 {}
+T {60 uA pulls the PMOS diode down fast} 1420 1800 0 0 0.25 0.25 {}
+N 500 0 540 0 {lab=iref}
+N 580 -70 580 -30 {lab=iref}
+N 580 30 580 70 {lab=vss}
+N 580 0 670 0 {lab=vss}
+N 830 0 870 0 {lab=iref}
+N 910 -70 910 -30 {lab=iref}
+N 910 30 910 70 {lab=vss}
+N 910 0 1000 0 {lab=vss}
+N 500 340 540 340 {lab=iref}
+N 580 270 580 310 {lab=prs}
+N 580 370 580 410 {lab=vss}
+N 580 340 670 340 {lab=vss}
+N 830 340 870 340 {lab=iref}
+N 910 270 910 310 {lab=prs}
+N 910 370 910 410 {lab=vss}
+N 910 340 1000 340 {lab=vss}
+N 1160 340 1200 340 {lab=parkb}
+N 1240 270 1240 310 {lab=pb}
+N 1240 370 1240 410 {lab=prs}
+N 1240 340 1330 340 {lab=vss}
+N 1490 340 1530 340 {lab=parkb}
+N 1570 270 1570 310 {lab=vdd}
+N 1570 370 1570 410 {lab=pb}
+N 1570 340 1660 340 {lab=vdd}
+N 1820 340 1860 340 {lab=pb}
+N 1900 270 1900 310 {lab=vdd}
+N 1900 370 1900 410 {lab=pb}
+N 1900 340 1990 340 {lab=vdd}
+N 500 680 540 680 {lab=pb}
+N 580 610 580 650 {lab=vdd}
+N 580 710 580 750 {lab=a}
+N 580 680 670 680 {lab=vdd}
+N 890 610 890 650 {lab=a}
+N 890 710 890 750 {lab=vss}
+N 1160 680 1200 680 {lab=park}
+N 1240 610 1240 650 {lab=a}
+N 1240 710 1240 750 {lab=a2}
+N 1240 680 1330 680 {lab=vdd}
+N 1490 680 1530 680 {lab=vctrl}
+N 1570 610 1570 650 {lab=a2}
+N 1570 710 1570 750 {lab=m}
+N 1570 680 1660 680 {lab=vss}
+N 1820 680 1860 680 {lab=vctrl}
+N 1900 610 1900 650 {lab=m}
+N 1900 710 1900 750 {lab=ns}
+N 1900 680 1990 680 {lab=vss}
+N 500 1020 540 1020 {lab=iref}
+N 580 950 580 990 {lab=ns}
+N 580 1050 580 1090 {lab=n2}
+N 580 1020 670 1020 {lab=vss}
+N 830 1020 870 1020 {lab=ns}
+N 910 950 910 990 {lab=n2}
+N 910 1050 910 1090 {lab=vss}
+N 910 1020 1000 1020 {lab=vss}
+N 1160 1020 1200 1020 {lab=iref}
+N 1240 950 1240 990 {lab=dsum}
+N 1240 1050 1240 1090 {lab=nc}
+N 1240 1020 1330 1020 {lab=vss}
+N 1490 1020 1530 1020 {lab=ns}
+N 1570 950 1570 990 {lab=nc}
+N 1570 1050 1570 1090 {lab=vss}
+N 1570 1020 1660 1020 {lab=vss}
+N 1820 1020 1860 1020 {lab=park}
+N 1900 950 1900 990 {lab=ns}
+N 1900 1050 1900 1090 {lab=vss}
+N 1900 1020 1990 1020 {lab=vss}
+N 500 1360 540 1360 {lab=dsum}
+N 580 1290 580 1330 {lab=vdd}
+N 580 1390 580 1430 {lab=dsum}
+N 580 1360 670 1360 {lab=vdd}
+N 830 1360 870 1360 {lab=dsum}
+N 910 1290 910 1330 {lab=vdd}
+N 910 1390 910 1430 {lab=vbn}
+N 910 1360 1000 1360 {lab=vdd}
+N 1160 1360 1200 1360 {lab=parkb}
+N 1240 1290 1240 1330 {lab=vdd}
+N 1240 1390 1240 1430 {lab=dsum}
+N 1240 1360 1330 1360 {lab=vdd}
+N 1490 1360 1530 1360 {lab=park}
+N 1570 1290 1570 1330 {lab=vdd}
+N 1570 1390 1570 1430 {lab=fs}
+N 1570 1360 1660 1360 {lab=vdd}
+N 1820 1360 1860 1360 {lab=pb}
+N 1900 1290 1900 1330 {lab=fs}
+N 1900 1390 1900 1430 {lab=vbn}
+N 1900 1360 1990 1360 {lab=vdd}
+N 500 1700 540 1700 {lab=vbn}
+N 580 1630 580 1670 {lab=vbn}
+N 580 1730 580 1770 {lab=vss}
+N 580 1700 670 1700 {lab=vss}
+N 830 1700 870 1700 {lab=park}
+N 910 1630 910 1670 {lab=vbn}
+N 910 1730 910 1770 {lab=vss}
+N 910 1700 1000 1700 {lab=vss}
+N 1160 1700 1200 1700 {lab=boost}
+N 1240 1630 1240 1670 {lab=dsum}
+N 1240 1730 1240 1770 {lab=bst}
+N 1240 1700 1330 1700 {lab=vss}
+N 1490 1700 1530 1700 {lab=iref}
+N 1570 1630 1570 1670 {lab=bst}
+N 1570 1730 1570 1770 {lab=vss}
+N 1570 1700 1660 1700 {lab=vss}
 C {ipin.sym} 120 0 0 0 {name=p1 lab=vctrl sim_pinnumber=1}
 C {iopin.sym} 120 40 0 0 {name=p2 lab=iref sim_pinnumber=2}
 C {opin.sym} 120 80 0 0 {name=p3 lab=vbn sim_pinnumber=3}
@@ -93,7 +147,7 @@ C {ipin.sym} 120 160 0 0 {name=p5 lab=park sim_pinnumber=5}
 C {ipin.sym} 120 200 0 0 {name=p6 lab=parkb sim_pinnumber=6}
 C {iopin.sym} 120 240 0 0 {name=p7 lab=vdd sim_pinnumber=7}
 C {iopin.sym} 120 280 0 0 {name=p8 lab=vss sim_pinnumber=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 50 0 0 {name=Mref1
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 0 0 0 {name=Mref1
 l=4u
 w=2u
 ng=1
@@ -101,11 +155,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 50 0 0 {name=l1 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 580 -20 0 1 {name=l2 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 580 120 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 670 50 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 977 50 0 0 {name=Mref2
+C {lab_pin.sym} 500 0 0 0 {name=l1 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 580 -70 0 1 {name=l2 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 580 70 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 670 0 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 890 0 0 0 {name=Mref2
 l=4u
 w=2u
 ng=1
@@ -113,23 +167,35 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 917 50 0 0 {name=l5 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 997 -20 0 1 {name=l6 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 997 120 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1087 50 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 390 0 0 {name=Mfloor
+C {lab_pin.sym} 830 0 0 0 {name=l5 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 910 -70 0 1 {name=l6 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 910 70 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 0 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 340 0 0 {name=Mpr1
 l=4u
-w=0.4u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 390 0 0 {name=l9 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 580 320 0 1 {name=l10 sig_type=std_logic lab=fl}
-C {lab_pin.sym} 580 460 0 1 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 670 390 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 390 0 0 {name=Mfsw
+C {lab_pin.sym} 500 340 0 0 {name=l9 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 580 270 0 1 {name=l10 sig_type=std_logic lab=prs}
+C {lab_pin.sym} 580 410 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 670 340 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 890 340 0 0 {name=Mpr2
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 830 340 0 0 {name=l13 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 910 270 0 1 {name=l14 sig_type=std_logic lab=prs}
+C {lab_pin.sym} 910 410 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 340 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 340 0 0 {name=Mprsw
 l=0.13u
 w=1u
 ng=1
@@ -137,23 +203,140 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 940 390 0 0 {name=l13 sig_type=std_logic lab=parkb}
-C {lab_pin.sym} 1020 320 0 1 {name=l14 sig_type=std_logic lab=dsum}
-C {lab_pin.sym} 1020 460 0 1 {name=l15 sig_type=std_logic lab=fl}
-C {lab_pin.sym} 1110 390 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 730 0 0 {name=Mclamp
-l=4u
+C {lab_pin.sym} 1160 340 0 0 {name=l17 sig_type=std_logic lab=parkb}
+C {lab_pin.sym} 1240 270 0 1 {name=l18 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1240 410 0 1 {name=l19 sig_type=std_logic lab=prs}
+C {lab_pin.sym} 1330 340 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1550 340 0 0 {name=Mpbu
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1490 340 0 0 {name=l21 sig_type=std_logic lab=parkb}
+C {lab_pin.sym} 1570 270 0 1 {name=l22 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1570 410 0 1 {name=l23 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1660 340 0 1 {name=l24 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 340 0 0 {name=Mpref
+l=1u
+w=16u
+ng=16
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 340 0 0 {name=l25 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1900 270 0 1 {name=l26 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 410 0 1 {name=l27 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1990 340 0 1 {name=l28 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 680 0 0 {name=Mclamp
+l=1u
+w=16u
+ng=16
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 500 680 0 0 {name=l29 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 580 610 0 1 {name=l30 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 750 0 1 {name=l31 sig_type=std_logic lab=a}
+C {lab_pin.sym} 670 680 0 1 {name=l32 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 890 680 0 0 {name=Cres
+model=cap_cmim
+w=30u
+l=30u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 890 610 0 1 {name=l33 sig_type=std_logic lab=a}
+C {lab_pin.sym} 890 750 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 680 0 0 {name=Mcsw
+l=0.13u
 w=4u
 ng=1
 m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1160 680 0 0 {name=l35 sig_type=std_logic lab=park}
+C {lab_pin.sym} 1240 610 0 1 {name=l36 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1240 750 0 1 {name=l37 sig_type=std_logic lab=a2}
+C {lab_pin.sym} 1330 680 0 1 {name=l38 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 680 0 0 {name=Mctop
+l=1u
+w=24u
+ng=6
+m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 730 0 0 {name=l17 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 580 660 0 1 {name=l18 sig_type=std_logic lab=src}
-C {lab_pin.sym} 580 800 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 670 730 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 984 730 0 0 {name=Mctrl
+C {lab_pin.sym} 1490 680 0 0 {name=l39 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1570 610 0 1 {name=l40 sig_type=std_logic lab=a2}
+C {lab_pin.sym} 1570 750 0 1 {name=l41 sig_type=std_logic lab=m}
+C {lab_pin.sym} 1660 680 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 680 0 0 {name=Mctrl
+l=2u
+w=3.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 680 0 0 {name=l43 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1900 610 0 1 {name=l44 sig_type=std_logic lab=m}
+C {lab_pin.sym} 1900 750 0 1 {name=l45 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 1990 680 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1020 0 0 {name=Mscas
+l=0.5u
+w=64u
+ng=32
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 500 1020 0 0 {name=l47 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 580 950 0 1 {name=l48 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 580 1090 0 1 {name=l49 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 670 1020 0 1 {name=l50 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 890 1020 0 0 {name=Msense
+l=2u
+w=16u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 830 1020 0 0 {name=l51 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 910 950 0 1 {name=l52 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 910 1090 0 1 {name=l53 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 1020 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 1020 0 0 {name=Mccas
+l=0.5u
+w=64u
+ng=32
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1160 1020 0 0 {name=l55 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1240 950 0 1 {name=l56 sig_type=std_logic lab=dsum}
+C {lab_pin.sym} 1240 1090 0 1 {name=l57 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 1330 1020 0 1 {name=l58 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 1020 0 0 {name=Mcopy
+l=2u
+w=16u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1490 1020 0 0 {name=l59 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 1570 950 0 1 {name=l60 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 1570 1090 0 1 {name=l61 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 1020 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1020 0 0 {name=Mnspd
 l=0.13u
 w=0.5u
 ng=1
@@ -161,107 +344,83 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 924 730 0 0 {name=l21 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1004 660 0 1 {name=l22 sig_type=std_logic lab=dv}
-C {lab_pin.sym} 1004 800 0 1 {name=l23 sig_type=std_logic lab=src}
-C {lab_pin.sym} 1094 730 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1386 730 0 0 {name=Mcsw
-l=0.13u
-w=2u
-ng=1
+C {lab_pin.sym} 1820 1020 0 0 {name=l63 sig_type=std_logic lab=park}
+C {lab_pin.sym} 1900 950 0 1 {name=l64 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 1900 1090 0 1 {name=l65 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1990 1020 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 1360 0 0 {name=Mpd
+l=2u
+w=10u
+ng=2
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1326 730 0 0 {name=l25 sig_type=std_logic lab=parkb}
-C {lab_pin.sym} 1406 660 0 1 {name=l26 sig_type=std_logic lab=dsum}
-C {lab_pin.sym} 1406 800 0 1 {name=l27 sig_type=std_logic lab=dv}
-C {lab_pin.sym} 1496 730 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 1070 0 0 {name=Mbsw
+C {lab_pin.sym} 500 1360 0 0 {name=l67 sig_type=std_logic lab=dsum}
+C {lab_pin.sym} 580 1290 0 1 {name=l68 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 1430 0 1 {name=l69 sig_type=std_logic lab=dsum}
+C {lab_pin.sym} 670 1360 0 1 {name=l70 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 890 1360 0 0 {name=Mpm
+l=2u
+w=40u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 830 1360 0 0 {name=l71 sig_type=std_logic lab=dsum}
+C {lab_pin.sym} 910 1290 0 1 {name=l72 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 910 1430 0 1 {name=l73 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1000 1360 0 1 {name=l74 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 1360 0 0 {name=Mpdu
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1160 1360 0 0 {name=l75 sig_type=std_logic lab=parkb}
+C {lab_pin.sym} 1240 1290 0 1 {name=l76 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1240 1430 0 1 {name=l77 sig_type=std_logic lab=dsum}
+C {lab_pin.sym} 1330 1360 0 1 {name=l78 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1550 1360 0 0 {name=Mfsw
 l=0.13u
 w=1u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 1070 0 0 {name=l29 sig_type=std_logic lab=boost}
-C {lab_pin.sym} 580 1000 0 1 {name=l30 sig_type=std_logic lab=dsum}
-C {lab_pin.sym} 580 1140 0 1 {name=l31 sig_type=std_logic lab=bst}
-C {lab_pin.sym} 670 1070 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 977 1070 0 0 {name=Mbst1
-l=4u
+C {lab_pin.sym} 1490 1360 0 0 {name=l79 sig_type=std_logic lab=park}
+C {lab_pin.sym} 1570 1290 0 1 {name=l80 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1570 1430 0 1 {name=l81 sig_type=std_logic lab=fs}
+C {lab_pin.sym} 1660 1360 0 1 {name=l82 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 1360 0 0 {name=Mfloor
+l=1u
 w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 917 1070 0 0 {name=l33 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 997 1000 0 1 {name=l34 sig_type=std_logic lab=bst}
-C {lab_pin.sym} 997 1140 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1087 1070 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1307 1070 0 0 {name=Mbst2
-l=4u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1247 1070 0 0 {name=l37 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 1327 1000 0 1 {name=l38 sig_type=std_logic lab=bst}
-C {lab_pin.sym} 1327 1140 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1417 1070 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 1410 0 0 {name=Mpd
-l=0.5u
-w=8u
-ng=4
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 1410 0 0 {name=l41 sig_type=std_logic lab=dsum}
-C {lab_pin.sym} 580 1340 0 1 {name=l42 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 1480 0 1 {name=l43 sig_type=std_logic lab=dsum}
-C {lab_pin.sym} 670 1410 0 1 {name=l44 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 931 1410 0 0 {name=Mppu
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 871 1410 0 0 {name=l45 sig_type=std_logic lab=parkb}
-C {lab_pin.sym} 951 1340 0 1 {name=l46 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 951 1480 0 1 {name=l47 sig_type=std_logic lab=dsum}
-C {lab_pin.sym} 1041 1410 0 1 {name=l48 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1261 1410 0 0 {name=Mpm
-l=0.5u
-w=8u
-ng=4
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1201 1410 0 0 {name=l49 sig_type=std_logic lab=dsum}
-C {lab_pin.sym} 1281 1340 0 1 {name=l50 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1281 1480 0 1 {name=l51 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1371 1410 0 1 {name=l52 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1591 1410 0 0 {name=Mnd
-l=0.26u
-w=8u
+C {lab_pin.sym} 1820 1360 0 0 {name=l83 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1900 1290 0 1 {name=l84 sig_type=std_logic lab=fs}
+C {lab_pin.sym} 1900 1430 0 1 {name=l85 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1990 1360 0 1 {name=l86 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1700 0 0 {name=Mnd
+l=1u
+w=4u
 ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1531 1410 0 0 {name=l53 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1611 1340 0 1 {name=l54 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1611 1480 0 1 {name=l55 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1701 1410 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2015 1410 0 0 {name=Mnpd
+C {lab_pin.sym} 500 1700 0 0 {name=l87 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 580 1630 0 1 {name=l88 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 580 1770 0 1 {name=l89 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 670 1700 0 1 {name=l90 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 890 1700 0 0 {name=Mnpd
 l=0.13u
 w=0.5u
 ng=1
@@ -269,7 +428,31 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1955 1410 0 0 {name=l57 sig_type=std_logic lab=park}
-C {lab_pin.sym} 2035 1340 0 1 {name=l58 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2035 1480 0 1 {name=l59 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2125 1410 0 1 {name=l60 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 830 1700 0 0 {name=l91 sig_type=std_logic lab=park}
+C {lab_pin.sym} 910 1630 0 1 {name=l92 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 910 1770 0 1 {name=l93 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 1700 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 1700 0 0 {name=Mbsw
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1160 1700 0 0 {name=l95 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 1240 1630 0 1 {name=l96 sig_type=std_logic lab=dsum}
+C {lab_pin.sym} 1240 1770 0 1 {name=l97 sig_type=std_logic lab=bst}
+C {lab_pin.sym} 1330 1700 0 1 {name=l98 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 1700 0 0 {name=Mbst
+l=4u
+w=12u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1490 1700 0 0 {name=l99 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1570 1630 0 1 {name=l100 sig_type=std_logic lab=bst}
+C {lab_pin.sym} 1570 1770 0 1 {name=l101 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 1700 0 1 {name=l102 sig_type=std_logic lab=vss}

@@ -7,6 +7,8 @@ from cinchclock.clock import clock_figures
 from cinchclock.errors import MeasurementError
 
 CYCLES = 9
+TARGETS = {"1ghz": 1.0e9, "500mhz": 0.5e9}
+TOLERANCE = 0.01
 
 
 def window(time, marker, value):
@@ -29,7 +31,16 @@ def measure() -> dict:
         clock = clock_figures(time, table["v(clk_out)"], vdd, start + 1e-9, stop, minimum_cycles=CYCLES)
         cycles = clock.duty_cycles[:CYCLES] * 100
         duties.extend(cycles)
-        figures[f"f_{name}_ghz"] = CYCLES / float(np.sum(clock.periods[:CYCLES])) * 1e-9
+        frequency = CYCLES / float(np.sum(clock.periods[:CYCLES]))
+        figures[f"f_{name}_ghz"] = frequency * 1e-9
+
+        # Refuse a window that the search left off its target
+        miss = frequency / TARGETS[name] - 1
+        if abs(miss) > TOLERANCE:
+            raise MeasurementError(
+                f"the {name} window runs at {frequency * 1e-9:.4f} GHz, {miss:+.1%} off its target, "
+                f"more than {TOLERANCE:.0%}"
+            )
         figures[f"duty_{name}_min_pct"] = float(cycles.min())
         figures[f"duty_{name}_max_pct"] = float(cycles.max())
 

@@ -3,7 +3,9 @@
 Each output period spans four stage transitions. Every transition is taken to add
 an independent timing error equal to the cell's integrated output noise divided by
 the slope of the differential ring signal at its zero crossing. This is an
-estimate from .noise, since ngspice has no periodic noise analysis.
+estimate from .noise, since ngspice has no periodic noise analysis. It covers
+the ring only: the noise of the Gm cells, current_amp, the converter, the duty
+loop and the clock gate is left out.
 """
 
 import math

@@ -16,7 +16,7 @@ def measure() -> dict:
 
     # Measure both ends of the range
     high = clock_figures(time, table["v(clk_out)"], vdd, ready + 10e-9, step, minimum_cycles=10)
-    low = clock_figures(time, table["v(clk_out)"], vdd, step + 70e-9, time[-1], minimum_cycles=5)
+    low = clock_figures(time, table["v(clk_out)"], vdd, step + 70e-9, time[-1], minimum_cycles=10)
 
     # Check the narrowest CLK_OUT pulse at the top of the range
     pulses = [pulse.width for pulse in high_pulses(time, table["v(clk_out)"], vdd)

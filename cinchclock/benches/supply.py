@@ -1,9 +1,11 @@
-"""Active supply current of the macro at 1.0 GHz."""
+"""Active supply current of the macro at 1.0 GHz, and the frequency pushing of a 5% VDD step."""
 
 from cinchclock.benches.common import main, record, supply
 from cinchclock.benches.duty import window
 from cinchclock.clock import clock_figures
 from cinchclock.waveform import window_average
+
+STEP = 0.05
 
 
 def measure() -> dict:
@@ -16,7 +18,17 @@ def measure() -> dict:
     clock = clock_figures(time, table["v(clk_out)"], vdd, start + 1e-9, stop, minimum_cycles=10)
     first, last = float(clock.rising_edges[0]), float(clock.rising_edges[-1])
     current = -window_average(time, table["i(vdd)"], first, last)
-    return {"idd_ma": current * 1e3, "f_ghz": clock.frequency * 1e-9}
+
+    # Compare the frequency after the VDD step at the same VCTRL
+    start, stop = window(time, table["v(window)"], 3)
+    stepped = clock_figures(time, table["v(clk_out)"], vdd * (1 + STEP), start, stop, minimum_cycles=10)
+    pushing = (stepped.frequency / clock.frequency - 1) / (STEP * vdd)
+    return {
+        "idd_ma": current * 1e3,
+        "f_ghz": clock.frequency * 1e-9,
+        "f_stepped_ghz": stepped.frequency * 1e-9,
+        "pushing_pct_per_v": pushing * 100,
+    }
 
 
 if __name__ == "__main__":

@@ -1,23 +1,25 @@
 # cinchclock
 
-cinchclock is a current-mode ring VCO hard macro on IHP SG13G2. It gives a microcontroller's clock PLL a rail-to-rail clock from 0.5 to 1.0 GHz, runs from 1.08 to 1.32 V over -40 to 85 C, and has a power-down pin with a defined wake-up. A six-stage differential ring runs at a third of the output frequency. Three saturating Gm cells on cells 1, 3 (taken inverted) and 5, which are 120 degrees apart, steer a unit current each into a summing diode. The sum steps between one and two units six times per ring period, and comparing it with 1.5 units gives the output at three times the ring frequency.
+cinchclock is a current-mode ring VCO hard macro on IHP SG13G2. It gives a microcontroller's clock PLL a rail-to-rail clock from 0.5 to 1.0 GHz, runs from 1.08 to 1.32 V over -40 to 85 C, and has a power-down pin with a defined wake-up. A six-stage differential ring runs at a third of the output frequency. Three limiting Gm cells on cells 1, 3 (taken inverted) and 5, which are 120 degrees apart, steer a unit current I0 each into a resistive summing load. The sum steps between one and two units six times per ring period, and comparing it with 1.5 I0 from the same bias gives the output at three times the ring frequency.
 
-The leaf cells are xschem schematics under `xschem/`. The ring core and the top level are hand-written SPICE under `spice/`. The wake sequencer is SystemVerilog under `rtl/`, and the testbenches run it through ngspice's d_cosim with a Verilator build.
+The leaf cells are xschem schematics under `xschem/`. The ring core is drawn in Magic from `layout/vco_core.tcl`, and the macro's benches run on its capacitance extraction. The core's netlist and the top level are hand-written SPICE under `spice/`. The wake sequencer is SystemVerilog under `rtl/`, and the testbenches run it through ngspice's d_cosim with a Verilator build.
 
 ## Block diagram
 
 ```
- VCTRL ──► vtoi ──VBN (I_cont, clamped)──► replica_bias ──VBP──┐
- IREF ───► (IREF diode: floor, clamp, swing reference, I0) ────┤
-                                                               ▼
-           ┌──────────── vco_core ──────────────────────────────────┐
-           │ delay_cell x6, one crossed link into cell 1            │
-           │ gm_cell on cells 1, 3 (inverted), 5 ──► combiner       │
-           │ gm_cell on cells 2, 4 (inverted), 6 ──► quadrature pair │
-           └──────────────────────────────┬─────────────────────────┘
-                                          ▼ sum and 1.5 I0, each in its own PMOS diode
-                              current_amp ──► i2cmos ──► clk_int
- clk_int ──► sg13g2_dfrbp_1 x3 (divide by 8) ──► clk_div8 ──► wake_sequencer ──► READY
+ VCTRL ──► vtoi ──VBN (I_cont, clamped at 80 uA)──► replica_bias ──VBP──┐
+ IREF ───► (IREF diode: floor, clamp, swing reference, I0) ─────────────┤
+                                                                        ▼
+           ┌──────────── vco_core (drawn) ─────────────────────────────────┐
+           │ delay_cell x6, one crossed link into cell 1, two rows          │
+           │ gm_cell on cells 1, 3 (inverted), 5 ──► combiner (sum, dump)   │
+           │ gm_cell on cells 2, 4 (inverted), 6 as matched dummy loads     │
+           └──────────────────────────────┬────────────────────────────────┘
+                                          ▼ sum, dump and 1.5 I0 on rsil loads
+                              current_amp ──► a, b ──► i2cmos ──► clk_int
+                                         ▲                         │
+                                         └──── duty_loop ◄─────────┘
+ clk_int ──► sg13g2_dfrbp_1 x3 (divide by 8) ──► clk_div8 ──► wake_sequencer ──► sg13g2_buf_2 ──► READY
  READY ──► sg13g2_dfrbp_1 x2 on rising edges of clk_int ──► GATE
  clk_int ──► sg13g2_lgcp_1 (GATE) ──► CLK_OUT
  PD ──► park_delay ──► PARK (delayed on the rising edge only), start-up BOOST
@@ -25,13 +27,14 @@ The leaf cells are xschem schematics under `xschem/`. The ring core and the top 
 
 | Block | Function |
 |---|---|
-| vtoi | VCTRL device over a clamp from IREF, a floor current and a start-up boost, mirrored into the tail diode that sets VBN |
-| replica_bias | five-transistor OTA, a replica half cell and a Miller capacitor, which set VBP so that the replica drops the swing of an rsil reference |
-| delay_cell | NMOS pair, NMOS tail at VBN, PMOS triode loads at VBP, park switches with dummies |
-| gm_cell | wide NMOS pair with a tail of four half units of IREF |
-| combiner | summing, dump and quadrature diodes, and 1.5 I0 from six half units under a pair replica |
-| current_amp | unity copies of the sum and of 1.5 I0 through cascodes into triode loads |
-| i2cmos | two PMOS-input differential stages, two mirror-image comparators, inverters with switched keepers and the clock driver |
+| vtoi | bottom-sensed VCTRL pair under a clamp from a 20 uA PMOS reference, a 2.5 uA floor and a start-up boost, mirrored by four into the tail diode that sets VBN |
+| replica_bias | PMOS-input OTA with follower level shifters, a replica half cell and a Miller capacitor, which set VBP so that the replica drops the swing of an rsil and PMOS-diode reference |
+| delay_cell | NMOS pair 10u/0.13u, NMOS tail 4u/1u at VBN, PMOS loads 1.4u/0.13u at VBP, park switches with dummies |
+| gm_cell | two gain stages (12u/0.5u and 8u/0.4u pairs) ahead of a steering pair on a tail of two half units (I0 = 125 uA) |
+| combiner | sum, dump and reference rsil loads of 1.8 kOhm, and 1.5 I0 from three half units under a replica of the steering device |
+| current_amp | two differential pairs, sum and dump each against the reference, on 3 kOhm rsil loads |
+| i2cmos | resistor-loaded NMOS pre-amp, common-gate fold into NMOS mirrors, current-loaded gain stages with a switched keeper, CMOS clock driver |
+| duty_loop | senses the average of clk_int through NOR gates and RC filters, and corrects a and b with a pair on a 5 uA tail |
 | park_delay | delayed park after PD rises, immediate release, and the start-up boost pulse |
 
 ## Ports
