@@ -52,32 +52,51 @@ PD clears READY at once. READY's fall reaches GATE on rising edges of clk_int, s
 
 ## Results
 
-All figures below come from `signoff run signoff/cinchclock.toml` in the CI run of this commit, with every block simulated from its schematic netlist (no layout is drawn yet). Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. Where a corner gave no figure, the reason is in `signoff/pending`.
+The figures below come from `signoff run signoff/cinchclock.toml` and `signoff run signoff/cinchclock_core.toml` in the clean-clone CI run of commit 0a0c28a, which holds this revision's circuits, benches and configuration (the commit after it changes only the documents and the wording of the pending list). Every macro row runs on the capacitance extraction of the drawn core (vco_core) with the other blocks from their schematic netlists. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. Rows that give no figure, or miss, stand in `signoff/pending` with their reason.
 
-| Figure | Limit | Measured | Bench and corners |
+| Figure | Limit | Measured | Bench, corners, source |
 |---|---|---|---|
-| CLK_OUT frequency at VCTRL = VDD | at least 1.0 GHz | 1.34 GHz at typical 85 C, 1.60 GHz at fast 85 C | span; no figure at typical -40 C, fast -40 C or slow |
-| CLK_OUT frequency at VCTRL = 0.3 V | at most 0.5 GHz | 0.220 GHz at typical 85 C, 0.376 GHz at fast 85 C | span; as above |
-| Linearity over the middle 80% of the span | at most 5% (stretch 3%) | 0.63% | linearity, typical |
-| Gain over that band | none | 2.46 GHz/V | linearity, typical |
-| Duty cycle at 0.5 and 1.0 GHz | 42 to 58% | 50.7 to 52.5% at typical, 49.2 to 49.3% at fast | duty; no figure at slow |
-| Duty cycle over 10 mismatch samples | 42 to 58% | 50.1 to 53.4% in one sample | duty, typical; nine samples give no figure |
-| First full-swing edge after PD falls | at most 20 ns | 3.6 ns at typical, 7.5 ns at slow | wake; no figure at fast |
-| Frequency within 2% of settled | by 150 ns | 58 ns at typical, 69 ns at slow | wake; no figure at fast |
-| READY after release at VCTRL = VDD | none | 195 ns, first CLK_OUT pulse 415 ps wide | wake, typical |
-| Power-down current | at most 5 uA | 0.065 uA at typical, 0.052 uA at slow, 0.87 uA at fast | pd |
-| Last CLK_OUT pulse after PD rises, PD at 0.1, 0.45 and 0.8 of a period | at least 90% of a whole pulse (own row) | 99.99 to 100.11%, no runt | pd, typical |
-| Start-up at VCTRL = VDD over 30 mismatch samples | at least 1.0 GHz | 6 samples settle, at 0.37 to 1.09 GHz | startup, slow; 24 samples give no figure |
-| Active supply current at 1.0 GHz | at most 3 mA | 1.22 mA | supply, typical |
-| CLK_OUT over ring frequency | 2.97 to 3.03 | 3.000 at typical at both ends of the range, 2.82 at fast and VCTRL = VDD | function; no figure at slow |
-| Replica loop phase margin | at least 45 degrees | 47.6 to 63.6 degrees | stability, every corner, VCTRL = 0 and VDD |
-| Period jitter at 1.0 GHz, an estimate from .noise of one delay cell | at most 2 ps (stretch) | 4.4 ps at typical, 5.9 ps at fast | jitter; no figure at slow |
+| CLK_OUT frequency at VCTRL = VDD | at least 1.0 GHz | typical 1.315 GHz (-40 C) and 1.274 GHz (85 C); slow 1.151 and 1.036 GHz; fast 1.499 and 1.523 GHz | span, every corner at -40 and 85 C, extracted core |
+| CLK_OUT frequency at VCTRL = 0.3 V | at most 0.5 GHz | typical 0.185 and 0.178 GHz; slow 0.117 and 0.111 GHz; fast 0.259 and 0.238 GHz | span, as above |
+| Linearity over the middle 80% of the span | at most 5% (stretch 3%) | 0.96% | linearity, typical, extracted core |
+| Gain over that band | none | 2.99 GHz/V | linearity, typical |
+| Duty cycle at 0.5 and 1.0 GHz, and over 10 mismatch samples | 42 to 58% | no figure: the search's first VCTRL step stops the ring for about 40 ns | duty, every corner and 10 typical samples |
+| First full-swing edge and settling after PD falls | 20 ns, 150 ns | no figure: the frequency still drifts by more than 2% at the end of the record | wake, every corner |
+| Power-down current | at most 5 uA | 0.162 uA typical, 0.125 uA slow, 1.383 uA fast | pd, every corner |
+| Last CLK_OUT pulse after PD rises, PD at 0.1, 0.45 and 0.8 of a period | at least 90% (own row) | 97.4 to 100.3%, no runt | pd, typical |
+| Start-up at VCTRL = VDD over 30 mismatch samples | at least 1.0 GHz | 24 samples settle at 1.039 to 1.153 GHz; 6 samples give no figure, their operating point fails | startup, slow |
+| Active supply current at 1.0 GHz, and pushing | at most 3 mA; 30%/V (own row) | no figure: the supply bench's search fails as the duty bench's does | supply, typical |
+| CLK_OUT over ring frequency | 2.97 to 3.03 | at VCTRL = VDD 2.9997 typical, 3.0004 slow, 3.0006 fast; at 0.3 V 0.201, 2.497 and 0.226 | function, every corner |
+| Summed Gm current's crossings over ring frequency, core alone | 2.97 to 3.03 | 3.0041 typical, 3.0059 slow, 3.0033 fast | core_ratio, extracted core biased by the macro's bias blocks |
+| Replica loop phase margin | at least 45 degrees | 76.4 to 76.9 degrees at the floor, 83.1 to 89.1 degrees at the top | stability, every corner |
+| Duty loop: overshoot after a 12 mV offset step | at most 20% (own row) | 0%; loop gain 0.72, settled in 11.6 ns | duty_loop_step, typical, converter and duty loop from schematics |
+| Supply ramp under PD, then release: CLK_OUT edges and runts before READY | 0 (own rows) | 0 and 0, counted from VDD at 90%; CLK_OUT rises to 23.8% of VDD while VDD is under 0.6 V | supply_ramp, typical |
+| Supply ramp: clk_int cycles from release to READY | at least 264 (own row) | 268, READY 362.6 ns after release | supply_ramp, typical |
+| Period jitter at 1.0 GHz (stretch) | at most 2 ps | no figure: the deck's lone delay_cell is not in the macro's cell list | jitter |
 
-The first cut does its job at typical: CLK_OUT runs rail to rail at three times the ring frequency after READY. The main open problem is the current-to-CMOS converter, which stops clocking near the top of the range at cold typical, at fast above about 1.6 GHz, at slow, and under mismatch. The design notes describe it.
+The crossings (slow at 85 C, fast at -40 C, fast at 1.08 V at both temperatures, typical with wcs and bcs passives) were run with the crossing probe and are tabled in the Crossings document: every case clocks at VCTRL = VDD, from 1.01 to 1.54 GHz on clk_int 200 ns after release. The block bench `bias_vtoi` at slow (schematic, `signoff sim signoff/cinchclock.toml bias_vtoi --corner slow --schematic`) gives I_cont of 72.7 uA at VCTRL = VDD - 0.1 V and 76.2 uA at VDD, with the lower VCTRL device 53 mV into triode at VDD - 0.1 V, and 13.5% per volt of supply pushing on I_cont alone.
+
+`make mc VDD=1.08 TEMP=-40 SAMPLES=100` was not run: at the mean run times of the CI run (92 s for a start-up sample and 910 s for a duty sample, which waits for READY and searches), its 100 start-up and 100 duty samples need about 1700 CPU-minutes, more than this revision's work allowed. Its result is listed as mc_100 in `signoff/pending`.
+
+The main open problems are the replica loop's bandwidth, which lets the ring stop after a fast VCTRL step and keeps the frequency drifting for more than 150 ns after a wake, and the decision signal, which is under the 150 mV peak of the output-path rules. The design notes record both, with the attempts made.
+
+## Layout
+
+`layout/vco_core.tcl` draws the core (six delay cells, the six Gm cells and the combiner) in Magic with the kit's device generators: the ring folded into two rows, cells 1 to 3 over 6 to 4, so that the crossed link is as short as the others; each differential pair in an ABBA row with dummies at its ends; the Gm tails and the 1.5 I0 half units in one common-centroid array; matched rsil bars for the sum, dump and reference loads. Ports are labelled on metal in the top cell.
+
+```
+make layout    # draw build/layout/vco_core.gds and its picture, then DRC and LVS through signoff
+make pex       # extract the core, rerun its bench, and run span, duty and function on it
+make picture   # copy the layout picture into doc/vco_core_layout.png
+```
+
+The core measures 146.8 um by 57.0 um, 8373 um2 (`vco_core.area_um2` of the core sign-off), and its extraction adds 904 fF of wiring, 13.9 to 16.2 fF on each ring net. DRC has no error and LVS matches in the core sign-off, and its planted fault (the crossed link drawn straight) fails LVS as it must. At slow, the core bench's output frequency 40 to 70 ns after release falls from 1.348 GHz on the schematic core (`signoff sim signoff/cinchclock_core.toml core --corner slow --schematic`) to 0.997 GHz on the extracted core, an extraction loss of 26%. The extracted top at slow, settled after READY in the span bench, is 1.151 GHz at -40 C and 1.036 GHz at 85 C. `doc/vco_core_layout.png` is drawn by `layout/picture.py` with KLayout through `$PYTHON_EXE` (`make picture` copies it from the build).
+
+![vco_core layout](doc/vco_core_layout.png)
 
 ## Using cinchclock
 
-You need ngspice 45 with XSPICE and its `vlnggen` script, Verilator, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy and scipy, and the project's sign-off tool `signoff`. The testbenches run through `signoff sim`, which supplies the kit's models for each corner.
+You need ngspice 45 with XSPICE and its `vlnggen` script, Verilator, xschem, Magic and Netgen, KLayout's Python module in `$PYTHON_EXE` (default `/opt/eda/bin/python3`), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy and scipy, and the project's sign-off tool `signoff`. The testbenches run through `signoff sim`, which supplies the kit's models for each corner.
 
 Build the netlists and the sequencer library, then run the macro at typical:
 
@@ -96,19 +115,22 @@ Other targets run the same benches elsewhere: `make corners` at the slow and fas
 
 ## CI
 
-`.ci/run` installs the Python packages, builds the netlists and the sequencer library, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints the pending list. On a fresh clone with an empty HOME it took 25 minutes on 8 cores and ended SIGNOFF OPEN, with 194 CPU-minutes of ngspice runs. Each ngspice run is single-threaded, so its wall time is its CPU time.
+`.ci/run` installs the Python packages, builds the netlists, the sequencer library, the drawn core and its picture, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints the pending list. On a fresh clone with an empty HOME it took 67 minutes on 8 cores and ended SIGNOFF OPEN for the macro and SIGNOFF PASS for the core, with 509 CPU-minutes of ngspice runs, over the 30-minute aim (listed as ci_time in `signoff/pending`). Each ngspice run is single-threaded; the seconds below are each run's wall time in that CI run, from its deck's writing to its log's last line, with up to eight runs sharing the eight cores.
 
-| Bench | Runs | CPU seconds per run (mean) | CPU seconds per run (longest) |
+| Bench | Runs | Seconds per run (mean) | Seconds per run (longest) |
 |---|---|---|---|
-| duty | 13 | 416 | 472 |
-| wake | 3 | 343 | 568 |
-| supply | 1 | 281 | 281 |
-| span | 6 | 271 | 383 |
-| linearity | 1 | 266 | 266 |
-| function | 3 | 214 | 223 |
-| pd | 6 | 209 | 213 |
-| startup | 30 | 34 | 59 |
-| jitter | 3 | 28 | 37 |
-| stability | 3 | 2 | 2 |
+| duty | 13 | 910 | 1301 |
+| span | 6 | 799 | 964 |
+| pd | 6 | 666 | 785 |
+| startup | 30 | 92 | 119 |
+| wake | 3 | 814 | 904 |
+| function | 3 | 724 | 810 |
+| linearity | 1 | 789 | 789 |
+| supply | 1 | 721 | 721 |
+| supply_ramp | 1 | 600 | 600 |
+| core | 3 | 96 | 97 |
+| duty_loop_step | 1 | 116 | 116 |
+| stability | 3 | 5 | 5 |
+| jitter | 3 | 0 | 0 |
 
-The duty bench and its ten mismatch samples take more than a third of the CPU time, because each run waits for READY and then searches 1.0 and 0.5 GHz by the secant method. The design review and the design notes are under `doc/`.
+The extracted core costs about a fifth more per simulated ns than the schematic core did, and the duty bench and its ten mismatch samples take the largest share, because each run waits 272 clk_int cycles for READY before its search. The design review, the design notes and the crossings are under `doc/`.

@@ -117,3 +117,7 @@ A 30-sample lab run of one Gm cell gave an input offset of 7.4 mV sigma at typic
 ## Ring stops after a VCTRL step down
 
 In the duty bench at typical (extracted core, the CI configuration) the search steps VCTRL from VDD to 0.66 V in one go. I_cont then falls within nanoseconds, while the replica loop, with its unity-gain frequency of a few MHz, keeps VBP where it was. The loads are then far too strong for the new current, the swing collapses, the ring's gain falls under what it needs, and clk_int stops for about 40 ns (260 to 300 ns in that run) before the loop catches up. Each later step of the search meets a frequency that is still drifting with the loop's time constant of tens of ns, so the secant search wanders, and it ends at its 0.2 V stop with no period. The duty rows and the supply bench, which use the same search, therefore give no figure. The cause is the replica loop's bandwidth: a loop that follows I_cont within a few ns needs a larger OTA current and a smaller Miller capacitor, and its phase margin must then be proven again at the floor. That change was not made in this revision, and the rows stand in the pending list.
+
+## Operating point lost in six slow mismatch samples
+
+In the start-up row (30 samples at slow, extracted core, the CI configuration) six samples (2, 3, 9, 11, 14, 18) stop before the first time point: dynamic and true gmin stepping and source stepping all fail, the transient operating point ends with 'timestep too small', and every node reads NaN. The r3_cmc model of the long rsil bars (duty_loop's filters, i2cmos's pre-amp loads, the swing reference) warns that its internal voltages pass vmax during gmin stepping. Adding 1 TOhm shunts on every node (rshunt) or raising gmin to 1e-10 did not help on sample 2 (lab runs of that sample's deck, operating point only). Dropping either the MOS or the passive mismatch library let the operating point converge, but that changes the random draws of the other library, so it does not isolate the device. A start from zero volts (uic) with the supplies and IREF ramped in 20 ns under PD, released at 80 ns, skips the operating point; on samples 2 and 3 it ran, but the ring did not start within 85 ns of release (lab runs of both samples), so that start-up deck was not adopted. The cause is still open.
