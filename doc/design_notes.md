@@ -121,3 +121,11 @@ In the duty bench at typical (extracted core, the CI configuration) the search s
 ## Operating point lost in six slow mismatch samples
 
 In the start-up row (30 samples at slow, extracted core, the CI configuration) six samples (2, 3, 9, 11, 14, 18) stop before the first time point: dynamic and true gmin stepping and source stepping all fail, the transient operating point ends with 'timestep too small', and every node reads NaN. The r3_cmc model of the long rsil bars (duty_loop's filters, i2cmos's pre-amp loads, the swing reference) warns that its internal voltages pass vmax during gmin stepping. Adding 1 TOhm shunts on every node (rshunt) or raising gmin to 1e-10 did not help on sample 2 (lab runs of that sample's deck, operating point only). Dropping either the MOS or the passive mismatch library let the operating point converge, but that changes the random draws of the other library, so it does not isolate the device. A start from zero volts (uic) with the supplies and IREF ramped in 20 ns under PD, released at 80 ns, skips the operating point; on samples 2 and 3 it ran, but the ring did not start within 85 ns of release (lab runs of both samples), so that start-up deck was not adopted. The cause is still open.
+
+## Function ratio wrong at the floor (cause not found)
+
+In the CI run of commit 0a0c28a the function bench reads CLK_OUT over the ring frequency as 2.9997 to 3.0006 at VCTRL = VDD at every corner, but 0.201 (typical), 2.497 (slow) and 0.226 (fast) at VCTRL = 0.3 V. A ratio far under one means that the ring frequency counted from the crossings of p1 and n1 is several times CLK_OUT's, so either the ring taps cross more than twice a period at the floor or the output path drops most of its cycles there. The waveforms have not been read yet, and no fix was tried; the function rows stand in the pending list.
+
+## Jitter deck lost its delay cell
+
+The jitter deck instantiates a lone delay_cell beside the ring to run .noise on it. Since vco_core is taken from its layout, the macro configuration no longer carries delay_cell as a schematic of its own, and the deck stops with 'unknown subckt' in every run of CI. The stretch row gives no figure; listing delay_cell among the configuration's cells is the fix to try.
