@@ -11,6 +11,8 @@ cinchclock swing reference testbench
 vdd vdd 0 {vdd}
 vbench bench 0 {vdd}
 iref bench iref 20u
+* a real reference has a finite output resistance, 10 MOhm here
+riref bench iref 10meg
 cref iref 0 1p
 vctrl ctrl_source 0 dc 0.3
 rctrl ctrl_source vctrl 1k
@@ -20,9 +22,9 @@ vparkb parkb 0 {vdd}
 vboost boost 0 0
 
 * bias blocks with the core as their load
-xv vctrl iref vbn boost park parkb vdd 0 vtoi
+xv vctrl iref vbn tailb boost park parkb vdd 0 vtoi
 xr vbn iref vbp vbp rep rep park parkb vdd 0 replica_bias
-xcore vbn vbp iref sum dump ref park parkb vdd 0 vco_core
+xcore vbn vbp tailb sum dump ref park parkb vdd 0 vco_core
 xwvbn vbn 0 cparasitic c=10f
 xwvbp vbp 0 cparasitic c=10f
 
@@ -33,7 +35,7 @@ set num_threads=1
 echo "temperature sweep at VCTRL = 0.3 V"
 dc temp -40 85 5
 let ref_mv = (v(vdd) - v(xr.vswref))*1000
-let low_mv = (v(vdd) - v(xr.rep))*1000
+let low_mv = (v(vdd) - v(rep))*1000
 meas dc ref_cold_mv find ref_mv at=-40
 meas dc ref_room_mv find ref_mv at=27
 meas dc ref_hot_mv find ref_mv at=85
@@ -52,7 +54,7 @@ wrdata bias_swing_low.txt ref_mv low_mv
 echo "temperature sweep at VCTRL = 0.75 V"
 alter vctrl dc = 0.75
 dc temp -40 85 5
-let mid_mv = (v(vdd) - v(xr.rep))*1000
+let mid_mv = (v(vdd) - v(rep))*1000
 meas dc replica_mid_cold_mv find mid_mv at=-40
 meas dc replica_mid_room_mv find mid_mv at=27
 meas dc replica_mid_hot_mv find mid_mv at=85

@@ -13,6 +13,8 @@ cinchclock vtoi block testbench
 vdd vdd 0 {vdd}
 vbench bench 0 {vdd}
 iref bench iref 20u
+* a real reference has a finite output resistance, 10 MOhm here
+riref bench iref 10meg
 cref iref 0 1p
 
 * control voltage through 1 kOhm, parked inputs released
@@ -24,9 +26,9 @@ vparkb parkb 0 {vdd}
 vboost boost 0 0
 
 * the block with its real loads on VBN
-xv vctrl iref vbn boost park parkb vdd 0 vtoi
+xv vctrl iref vbn tailb boost park parkb vdd 0 vtoi
 xr vbn iref vbp vbp rep rep park parkb vdd 0 replica_bias
-xcore vbn vbp iref sum dump ref park parkb vdd 0 vco_core
+xcore vbn vbp tailb sum dump ref park parkb vdd 0 vco_core
 xwvbn vbn 0 cparasitic c=10f
 xwvbp vbp 0 cparasitic c=10f
 

@@ -12,6 +12,8 @@ vbench bench 0 {vdd}
 
 * bench reference, 20 uA with 1 pF of pin and wire capacitance
 iref bench iref 20u
+* a real reference has a finite output resistance, 10 MOhm here
+riref bench iref 10meg
 cref iref 0 1p
 
 * control voltage at the top of the range through 1 kOhm into the pin capacitance
@@ -25,10 +27,10 @@ xpdbuf pd pd_source bench 0 sg13g2_buf_1
 
 * bias blocks, the core and its load
 xpark pd park parkb boost vdd 0 park_delay
-xv vctrl iref vbn boost park parkb vdd 0 vtoi
+xv vctrl iref vbn tailb boost park parkb vdd 0 vtoi
 xr vbn iref vbp vbp rep rep park parkb vdd 0 replica_bias
-xcore vbn vbp iref sum dump ref park parkb vdd 0 vco_core
-xa sum dump ref a b iref parkb vdd 0 current_amp
+xcore vbn vbp tailb sum dump ref park parkb vdd 0 vco_core
+xa sum dump ref a b tailb parkb vdd 0 current_amp
 xwa a 0 cparasitic c=3f
 xwb b 0 cparasitic c=3f
 

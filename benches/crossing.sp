@@ -12,6 +12,7 @@ save v(xdut.clk_int) v(xdut.a) v(xdut.b) v(xdut.sum) v(xdut.ref) v(xdut.vbn) v(x
 stop when time > 2n
 tran 5p 200n
 alter vpd dc = 0
+delete all
 resume
 set wr_singlescale
 set wr_vecnames

@@ -11,6 +11,8 @@ cinchclock duty loop step response
 vdd vdd 0 {vdd}
 vbench bench 0 {vdd}
 iref bench iref 20u
+* a real reference has a finite output resistance, 10 MOhm here
+riref bench iref 10meg
 cref iref 0 1p
 vpark park 0 0
 vparkb parkb 0 {vdd}

@@ -7,6 +7,8 @@ cinchclock period-jitter estimate
 vdd vdd 0 {vdd}
 vbench bench 0 {vdd}
 iref bench iref 20u
+* a real reference has a finite output resistance, 10 MOhm here
+riref bench iref 10meg
 cref iref 0 1p
 vctrl ctrl_source 0 dc 0.75
 rctrl ctrl_source vctrl 1k
@@ -16,9 +18,9 @@ xpdbuf pd pd_source bench 0 sg13g2_buf_1
 
 * the bias path and the running ring
 xpark pd park parkb boost vdd 0 park_delay
-xv vctrl iref vbn boost park parkb vdd 0 vtoi
+xv vctrl iref vbn tailb boost park parkb vdd 0 vtoi
 xr vbn iref vbp vbp rep rep park parkb vdd 0 replica_bias
-xcore vbn vbp iref sum dump ref park parkb vdd 0 vco_core
+xcore vbn vbp tailb sum dump ref park parkb vdd 0 vco_core
 xwvbn vbn 0 cparasitic c=10f
 xwvbp vbp 0 cparasitic c=10f
 

@@ -11,6 +11,8 @@ vload load 0 {vdd}
 
 * bench reference, 20 uA with 1 pF of pin and wire capacitance
 iref bench iref 20u
+* a real reference has a finite output resistance, 10 MOhm here
+riref bench iref 10meg
 cref iref 0 1p
 
 * control voltage through 1 kOhm into the pin capacitance
@@ -27,3 +29,4 @@ xdut vdd 0 vctrl iref pd clk_out ready cinchclock
 * CLK_OUT load: the buffer, on its own supply, and its wire
 xclkload clk_load clk_out load 0 sg13g2_buf_8
 cclkload clk_load 0 50f
+

@@ -51,6 +51,18 @@ while index < 1
     let period = 0
     meas tran period trig v(xdut.clk_int) val=$&half rise=1 td=$&start targ v(xdut.clk_int) val=$&half rise=4 td=$&start
     if period <= 0
+      * under three cycles in 12 ns (a step that landed near the floor): run 12 ns more and
+      * take one cycle in the last 24 ns, which reads down to about 0.08 GHz
+      let mark = mark + 12n
+      delete all
+      stop when time > $&mark
+      resume
+      let start = mark - 24n
+      let period = 0
+      meas tran period trig v(xdut.clk_int) val=$&half rise=1 td=$&start targ v(xdut.clk_int) val=$&half rise=2 td=$&start
+      let period = 3 * period
+    end
+    if period <= 0
       echo "search: clk_int gave no period at VCTRL = $&present_v V"
       break
     end

@@ -15,6 +15,8 @@ vdd vdd 0 pwl(0 0 40n {vdd})
 vbench bench 0 pwl(0 0 40n {vdd})
 vload load 0 pwl(0 0 40n {vdd})
 iref bench iref pwl(0 0 40n 20u)
+* a real reference has a finite output resistance, 10 MOhm here
+riref bench iref 10meg
 cref iref 0 1p
 
 * control voltage at VDD through 1 kOhm

@@ -118,7 +118,7 @@ The landed first cut was run on a fresh clone and its output path was probed on 
      - high
      - Limiting Gm cells with two pre-stages, resistive summing loads, a differential current_amp on rsil loads, an NMOS-input converter and a duty loop.
      - duty and start-up mismatch rows; the crossing probe prints the decision signal at the top of the range
-     - yes; the probe reads 91 to 273 mV peak to peak over the crossings (Crossings, section Results), under the 150 mV peak of the rules, and the mismatch rows are in signoff/pending where they miss
+     - yes; the probe read 91 to 273 mV peak to peak over the crossings of the previous revision and 98 to 186 mV over the four transistor crossings of this one (Crossings), under the 150 mV peak of the rules, and the mismatch rows are in signoff/pending where they miss
    * - FC-2
      - The ring's taps are near sines of 120 to 180 mV, and the single-stage Gm pairs stayed linear.
      - high
@@ -148,19 +148,19 @@ The landed first cut was run on a fresh clone and its output path was probed on 
      - medium
      - Bottom-sensed control pair under a clamp.
      - bias_vtoi block bench at slow
-     - the bench exists; it was not run at slow after the clamp change, so FC-6 stands in signoff/pending
+     - yes; at slow (this revision's signoff sim run of bias_vtoi) the lower VCTRL device is 53 mV into triode at VDD - 0.1 V, where I_cont is 75.5 uA against 79.1 uA at VDD, so FC-6 stands in signoff/pending
    * - FC-7
      - Benches that could not fail: the duty search never reported a miss, the span window at 0.3 V held 4 cycles at slow, the duty bench ended in a divide error at slow, and the jitter estimate left the converter out without saying so.
      - medium
      - The duty script fails when a window is more than 1% off 1.0 or 0.5 GHz; every window needs 10 cycles; the secant step is guarded; the jitter script says that it covers the ring only.
-     - known-answer tests test_duty_search_miss_fails and test_duty_search_within_tolerance; duty and span at slow
-     - yes
+     - known-answer tests test_duty_search_miss_fails, test_duty_search_within_tolerance and test_supply_search_miss_fails; duty and span at slow
+     - yes; the supply script now refuses a window more than 1% off 1.0 GHz as the duty script does, and the search reads one cycle in a 24 ns window when three do not fit in 12 ns (design notes, "Duty search blind under 0.25 GHz")
    * - FC-8
      - A reference with a finite output resistance gave a NaN operating point; four slow start-up samples stopped with 'timestep too small'; several nodes floated in power-down.
      - medium
-     - Park pull-ups or pull-downs on every stage output of the new converter, Gm cells and bias blocks.
+     - Park pull-ups or pull-downs on every stage output of the new converter, Gm cells and bias blocks; the duty loop's pair source now has one. Every bench reference has 10 MOhm in parallel with its 20 uA source.
      - pd and startup rows with a finite-resistance reference
-     - no: the benches still use an ideal 20 uA source with 1 pF, and the cause of the NaN was not found (signoff/pending, fc8)
+     - partly: the resistor is in every bench; lab operating points show that it is not the cause, and that the operating point exists but ngspice's gmin and source stepping miss it in some slow samples; 27 leakage-held source nodes are still undefined in PD (design notes, "Operating point lost in slow mismatch samples"; signoff/pending, fc8)
    * - FC-9
      - READY left the macro straight from the co-simulation bridge.
      - low
@@ -198,7 +198,7 @@ Review of the revised output path
      - high
      - The swing reference was made flatter in temperature; the clamp is set where the converter clocks at fast.
      - span rows at both temperatures; the fast crossings
-     - yes; the top spreads 1.52 to 1 over the crossings in the probe (Crossings, section Results)
+     - yes; the top spread 1.52 to 1 over the crossings of the previous revision; in this revision's four transistor crossings it runs from 1.064 GHz (slow 85 C) to 1.536 GHz (fast -40 C), 1.44 to 1 (Crossings)
    * - OP-3
      - The summing diodes forced a sum-node pole at 2 to 3 GHz.
      - high
@@ -210,10 +210,10 @@ Review of the revised output path
      - medium
      - Ring tails of 4u/1u, long vtoi mirror devices.
      - the supply bench prints supply.pushing_pct_per_v; own row supply_pushing
-     - yes
+     - yes; 28.8 %/V at typical in this revision's signoff sim run, after the replica OTA's mirror went to 2u/2u (design notes, "Supply pushing from the replica OTA's gain")
    * - OP-5
      - Longer ring tails load VBN and slow the wake.
      - medium
      - Ring tails at 4u/1u with the boost on the PMOS diode of vtoi.
      - wake rows at slow
-     - yes
+     - yes; at slow the first edge comes 11.7 and 11.8 ns after release and the frequency settles in 95.5 and 31.4 ns (VCTRL = 0.3 V and VDD, this revision's signoff sim run)

@@ -17,17 +17,19 @@
 * power-down timing
 xpark pd park parkb boost vdd vss park_delay
 
-* analog chain
-xv vctrl iref vbn boost park parkb vdd vss vtoi
+* analog chain: IREF biases only the references that set the frequency (clamp,
+* swing, replica sinks); TAILB, made in vtoi, biases the cascodes and the output path
+xv vctrl iref vbn tailb boost park parkb vdd vss vtoi
 xr vbn iref vbp vbp rep rep park parkb vdd vss replica_bias
-xcore vbn vbp iref sum dump ref park parkb vdd vss vco_core
-xa sum dump ref a b iref parkb vdd vss current_amp
-xi a b clk_int iref park parkb vdd vss i2cmos
-xd clk_int a b iref park parkb vdd vss duty_loop
+xcore vbn vbp tailb sum dump ref park parkb vdd vss vco_core
+xa sum dump ref a b tailb parkb vdd vss current_amp
+xi a b clk_int tailb park parkb vdd vss i2cmos
+xd clk_int a b tailb park parkb vdd vss duty_loop
 
 * estimated wire loads between blocks
 xwvbn vbn vss cparasitic c=10f
 xwvbp vbp vss cparasitic c=10f
+xwtailb tailb vss cparasitic c=10f
 xwsum sum vss cparasitic c=5f
 xwdump dump vss cparasitic c=5f
 xwref ref vss cparasitic c=5f

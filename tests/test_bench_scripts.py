@@ -242,11 +242,11 @@ def test_duty_search_within_tolerance(tmp_path, monkeypatch, scale):
 
 
 @lru_cache(maxsize=None)
-def supply_files(vdd, pushing=0.25):
-    """Supply record whose clock moves by pushing (per volt) once VDD steps up 5% at 36 ns."""
+def supply_files(vdd, pushing=0.25, scale=1.0):
+    """Supply record at scale times 1.0 GHz whose clock moves by pushing (per volt) once VDD steps up 5% at 36 ns."""
     time = grid(64 * NS)
-    rises = list(np.arange(34) * NS + 2.3 * NS)
-    stepped_period = NS / (1 + pushing * 0.05 * vdd)
+    rises = list(np.arange(34) * NS / scale + 2.3 * NS)
+    stepped_period = NS / scale / (1 + pushing * 0.05 * vdd)
     while rises[-1] + stepped_period < time[-1]:
         rises.append(rises[-1] + stepped_period)
     edges = half_duty(np.array(rises))
@@ -283,6 +283,14 @@ def test_supply_pushing_sign_and_size(tmp_path, monkeypatch, pushing):
     figures = supply.measure()
     print(f"supply with {pushing:.0%}/V of pushing:")
     check(figures, "pushing_pct_per_v", pushing * 100, rel=2e-3)
+
+
+@pytest.mark.parametrize("scale", [0.985, 1.015])
+def test_supply_search_miss_fails(tmp_path, monkeypatch, scale):
+    use_run(tmp_path, monkeypatch, supply_files(1.2, scale=scale), 1.2)
+    print(f"supply with the window {scale - 1:+.1%} off 1.0 GHz: expecting a measurement error")
+    with pytest.raises(MeasurementError, match="off its target"):
+        supply.measure()
 
 
 # Wake, power-down and start-up records

@@ -82,6 +82,10 @@ N 1160 1360 1200 1360 {lab=parkb}
 N 1240 1290 1240 1330 {lab=et}
 N 1240 1390 1240 1430 {lab=td}
 N 1240 1360 1330 1360 {lab=vss}
+N 1820 1360 1860 1360 {lab=park}
+N 1900 1290 1900 1330 {lab=et}
+N 1900 1390 1900 1430 {lab=vss}
+N 1900 1360 1990 1360 {lab=vss}
 N 1490 1360 1530 1360 {lab=iref}
 N 1570 1290 1570 1330 {lab=td}
 N 1570 1390 1570 1430 {lab=vss}
@@ -326,3 +330,16 @@ C {lab_pin.sym} 1490 1360 0 0 {name=l69 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1570 1290 0 1 {name=l70 sig_type=std_logic lab=td}
 C {lab_pin.sym} 1570 1430 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1660 1360 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1360 0 0 {name=Metpd
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 1360 0 0 {name=l73 sig_type=std_logic lab=park}
+C {lab_pin.sym} 1900 1290 0 1 {name=l74 sig_type=std_logic lab=et}
+C {lab_pin.sym} 1900 1430 0 1 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1990 1360 0 1 {name=l76 sig_type=std_logic lab=vss}
+T {park pull-down: the pair's source has no other path in PD} 1750 1460 0 0 0.25 0.25 {}

@@ -3,7 +3,7 @@
 set -euo pipefail
 
 declare -A PORTS=(
-  [vtoi]="vctrl iref vbn boost park parkb vdd vss"
+  [vtoi]="vctrl iref vbn tailb boost park parkb vdd vss"
   [replica_bias]="vbn iref vbp vbpo rep repf park parkb vdd vss"
   [delay_cell]="inp inn outp outn vbn vbp park parkb vdd vss"
   [gm_cell]="inp inn sum dump vbn vbp iref parkb vdd vss"

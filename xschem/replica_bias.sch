@@ -27,22 +27,22 @@ T {park switch} 1090 1120 0 0 0.25 0.25 {}
 T {half unit} 1420 1120 0 0 0.25 0.25 {}
 T {park switch} 1750 1120 0 0 0.25 0.25 {}
 T {half unit} 2080 1120 0 0 0.25 0.25 {}
-T {OTA tail bias, quarter of I_cont plus floor} 420 1190 0 0 0.4 0.4 {}
-T {one finger of a ring tail, I_cont/4} 430 1460 0 0 0.25 0.25 {}
+T {OTA tail bias, half of I_cont plus floor} 420 1190 0 0 0.4 0.4 {}
+T {two fingers of a ring tail, I_cont/2: slews VBP in ns} 430 1460 0 0 0.25 0.25 {}
 T {0.7 uA floor} 760 1460 0 0 0.25 0.25 {}
 T {park switch} 1090 1460 0 0 0.25 0.25 {}
 T {tail diode} 1420 1460 0 0 0.25 0.25 {}
 T {park pull-up} 1750 1460 0 0 0.25 0.25 {}
 T {Five-transistor OTA, PMOS input} 420 1530 0 0 0.4 0.4 {}
 T {tail, copy of the tail diode} 430 1800 0 0 0.25 0.25 {}
-T {input, 8 um2 per device for offset} 760 1800 0 0 0.25 0.25 {}
+T {input, 16 um2 per device; wide so ot keeps headroom at the top} 760 1800 0 0 0.25 0.25 {}
 T {input on the reference side} 1090 1800 0 0 0.25 0.25 {}
-T {mirror diode, long L against DIBL} 1420 1800 0 0 0.25 0.25 {}
+T {mirror diode, 2u/2u: L of 2u for the gain that holds the swing against VDD, pole still over the loop} 1420 1800 0 0 0.25 0.25 {}
 T {mirror output, reaches 0.1 V on VBP} 1750 1800 0 0 0.25 0.25 {}
 T {Park and compensation} 420 1870 0 0 0.4 0.4 {}
 T {park pull-up on VBP} 430 2140 0 0 0.25 0.25 {}
 T {park pull-down on the OTA tail node} 760 2140 0 0 0.25 0.25 {}
-T {Miller cap across the replica load, splits the poles} 1090 2140 0 0 0.25 0.25 {}
+T {Miller cap, 0.15 pF: sets the loop near 20 MHz at the floor} 1090 2140 0 0 0.25 0.25 {}
 T {ties VBP to VDD at high frequency} 1420 2140 0 0 0.25 0.25 {}
 N 560 -70 560 -30 {lab=vdd}
 N 560 30 560 70 {lab=vswref}
@@ -173,7 +173,9 @@ N 910 1970 910 2010 {lab=ot}
 N 910 2070 910 2110 {lab=vss}
 N 910 2040 1000 2040 {lab=vss}
 N 1220 1970 1220 2010 {lab=vbpo}
-N 1220 2070 1220 2110 {lab=rep}
+N 1220 2070 1220 2110 {lab=cz}
+N 2210 1970 2210 2010 {lab=cz}
+N 2210 2070 2210 2110 {lab=rep}
 N 1550 1970 1550 2010 {lab=vbpo}
 N 1550 2070 1550 2110 {lab=vdd}
 C {ipin.sym} 120 0 0 0 {name=p1 lab=vbn sim_pinnumber=1}
@@ -438,8 +440,8 @@ C {lab_pin.sym} 2230 1090 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2320 1020 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 1360 0 0 {name=Mtc
 l=1u
-w=1u
-ng=1
+w=2u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -509,9 +511,9 @@ C {lab_pin.sym} 580 1630 0 1 {name=l102 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 1770 0 1 {name=l103 sig_type=std_logic lab=ot}
 C {lab_pin.sym} 670 1700 0 1 {name=l104 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 890 1700 0 0 {name=Mi1
-l=2u
-w=8u
-ng=2
+l=1u
+w=16u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -521,9 +523,9 @@ C {lab_pin.sym} 910 1630 0 1 {name=l106 sig_type=std_logic lab=ot}
 C {lab_pin.sym} 910 1770 0 1 {name=l107 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1000 1700 0 1 {name=l108 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1220 1700 0 0 {name=Mi2
-l=2u
-w=8u
-ng=2
+l=1u
+w=16u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -533,7 +535,7 @@ C {lab_pin.sym} 1240 1630 0 1 {name=l110 sig_type=std_logic lab=ot}
 C {lab_pin.sym} 1240 1770 0 1 {name=l111 sig_type=std_logic lab=vbpo}
 C {lab_pin.sym} 1330 1700 0 1 {name=l112 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1550 1700 0 0 {name=Mm1
-l=4u
+l=2u
 w=2u
 ng=1
 m=1
@@ -545,7 +547,7 @@ C {lab_pin.sym} 1570 1630 0 1 {name=l114 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1570 1770 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1660 1700 0 1 {name=l116 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1700 0 0 {name=Mm2
-l=4u
+l=2u
 w=2u
 ng=1
 m=1
@@ -582,13 +584,13 @@ C {lab_pin.sym} 910 2110 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 2040 0 1 {name=l128 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1220 2040 0 0 {name=Cmil
 model=cap_cmim
-w=26u
-l=26u
+w=10u
+l=10u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 1970 0 1 {name=l129 sig_type=std_logic lab=vbpo}
-C {lab_pin.sym} 1220 2110 0 1 {name=l130 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 1220 2110 0 1 {name=l130 sig_type=std_logic lab=cz}
 C {sg13g2_pr/cap_cmim.sym} 1550 2040 0 0 {name=Cvdd
 model=cap_cmim
 w=5u
@@ -598,3 +600,15 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1550 1970 0 1 {name=l131 sig_type=std_logic lab=vbpo}
 C {lab_pin.sym} 1550 2110 0 1 {name=l132 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rhigh.sym} 2210 2040 0 0 {name=Rz
+w=1u
+l=22u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2210 1970 0 1 {name=l200 sig_type=std_logic lab=cz}
+C {lab_pin.sym} 2210 2110 0 1 {name=l201 sig_type=std_logic lab=rep}
+T {nulling resistor, 30 kOhm: zero near the floor's second pole} 2080 2140 0 0 0.25 0.25 {}

@@ -16,19 +16,19 @@ T {park pull-up, turns clamp and floor off} 1420 440 0 0 0.25 0.25 {}
 T {reference diode, 16 fingers of 1u/1u, small gate area for a fast pb} 1750 440 0 0 0.25 0.25 {}
 T {Clamp and control pair} 420 510 0 0 0.4 0.4 {}
 T {16 fingers, as the reference: 20 uA limit, 80 uA at the output, under what the loads carry at slow} 430 780 0 0 0.25 0.25 {}
-T {reservoir, charged to VDD when parked, primes the control branch on release} 760 780 0 0 0.25 0.25 {}
+T {no reservoir here: a cap on this node fed current above the clamp after every step up of VCTRL} 760 780 0 0 0.25 0.25 {}
 T {park switch, opens the VCTRL branch} 1090 780 0 0 0.25 0.25 {}
 T {upper half of the VCTRL pair, wide so the lower half sets the current} 1420 780 0 0 0.25 0.25 {}
 T {lower half, sets gain and the low end at fast} 1750 780 0 0 0.25 0.25 {}
-T {Sense mirror with cascodes on iref} 420 850 0 0 0.4 0.4 {}
+T {Sense mirror, cascode gates on TAILB so their charge at release stays off IREF} 420 850 0 0 0.4 0.4 {}
 T {input cascode, matches the output drain voltage} 430 1120 0 0 0.25 0.25 {}
 T {sense device of the control current} 760 1120 0 0 0.25 0.25 {}
 T {output cascode, keeps VDD off the copy} 1090 1120 0 0 0.25 0.25 {}
 T {unity copy into the PMOS diode} 1420 1120 0 0 0.25 0.25 {}
 T {park pull-down on the sense gate} 1750 1120 0 0 0.25 0.25 {}
 T {PMOS mirror, gain of four, and floor} 420 1190 0 0 0.4 0.4 {}
-T {PMOS diode, 2 fingers of 5u/2u} 430 1460 0 0 0.25 0.25 {}
-T {8 fingers, long L for supply pushing} 760 1460 0 0 0.25 0.25 {}
+T {PMOS diode 5u/1u: a 1u length keeps the mirror pole near 2 ns at the mid range} 430 1460 0 0 0.25 0.25 {}
+T {4 fingers of 5u/1u, gain of four; 2u lengths gave a 7 ns pole} 760 1460 0 0 0.25 0.25 {}
 T {park pull-up, turns the mirror off} 1090 1460 0 0 0.25 0.25 {}
 T {park switch, opens the floor} 1420 1460 0 0 0.25 0.25 {}
 T {floor, 2 reference fingers, 2.5 uA} 1750 1460 0 0 0.25 0.25 {}
@@ -36,7 +36,7 @@ T {Tail diode and start-up boost} 420 1530 0 0 0.4 0.4 {}
 T {same as a ring tail, so every tail copies I_cont} 430 1800 0 0 0.25 0.25 {}
 T {park pull-down on VBN} 760 1800 0 0 0.25 0.25 {}
 T {boost switch, closed for a few ns after release} 1090 1800 0 0 0.25 0.25 {}
-T {60 uA pulls the PMOS diode down fast} 1420 1800 0 0 0.25 0.25 {}
+T {60 uA pulls the PMOS diode down fast, gate on TAILB} 1420 1800 0 0 0.25 0.25 {}
 N 500 0 540 0 {lab=iref}
 N 580 -70 580 -30 {lab=iref}
 N 580 30 580 70 {lab=vss}
@@ -69,8 +69,6 @@ N 500 680 540 680 {lab=pb}
 N 580 610 580 650 {lab=vdd}
 N 580 710 580 750 {lab=a}
 N 580 680 670 680 {lab=vdd}
-N 890 610 890 650 {lab=a}
-N 890 710 890 750 {lab=vss}
 N 1160 680 1200 680 {lab=park}
 N 1240 610 1240 650 {lab=a}
 N 1240 710 1240 750 {lab=a2}
@@ -83,7 +81,7 @@ N 1820 680 1860 680 {lab=vctrl}
 N 1900 610 1900 650 {lab=m}
 N 1900 710 1900 750 {lab=ns}
 N 1900 680 1990 680 {lab=vss}
-N 500 1020 540 1020 {lab=iref}
+N 500 1020 540 1020 {lab=tailb}
 N 580 950 580 990 {lab=ns}
 N 580 1050 580 1090 {lab=n2}
 N 580 1020 670 1020 {lab=vss}
@@ -91,7 +89,7 @@ N 830 1020 870 1020 {lab=ns}
 N 910 950 910 990 {lab=n2}
 N 910 1050 910 1090 {lab=vss}
 N 910 1020 1000 1020 {lab=vss}
-N 1160 1020 1200 1020 {lab=iref}
+N 1160 1020 1200 1020 {lab=tailb}
 N 1240 950 1240 990 {lab=dsum}
 N 1240 1050 1240 1090 {lab=nc}
 N 1240 1020 1330 1020 {lab=vss}
@@ -135,18 +133,19 @@ N 1160 1700 1200 1700 {lab=boost}
 N 1240 1630 1240 1670 {lab=dsum}
 N 1240 1730 1240 1770 {lab=bst}
 N 1240 1700 1330 1700 {lab=vss}
-N 1490 1700 1530 1700 {lab=iref}
+N 1490 1700 1530 1700 {lab=tailb}
 N 1570 1630 1570 1670 {lab=bst}
 N 1570 1730 1570 1770 {lab=vss}
 N 1570 1700 1660 1700 {lab=vss}
 C {ipin.sym} 120 0 0 0 {name=p1 lab=vctrl sim_pinnumber=1}
 C {iopin.sym} 120 40 0 0 {name=p2 lab=iref sim_pinnumber=2}
 C {opin.sym} 120 80 0 0 {name=p3 lab=vbn sim_pinnumber=3}
-C {ipin.sym} 120 120 0 0 {name=p4 lab=boost sim_pinnumber=4}
-C {ipin.sym} 120 160 0 0 {name=p5 lab=park sim_pinnumber=5}
-C {ipin.sym} 120 200 0 0 {name=p6 lab=parkb sim_pinnumber=6}
-C {iopin.sym} 120 240 0 0 {name=p7 lab=vdd sim_pinnumber=7}
-C {iopin.sym} 120 280 0 0 {name=p8 lab=vss sim_pinnumber=8}
+C {opin.sym} 120 320 0 0 {name=p9 lab=tailb sim_pinnumber=4}
+C {ipin.sym} 120 120 0 0 {name=p4 lab=boost sim_pinnumber=5}
+C {ipin.sym} 120 160 0 0 {name=p5 lab=park sim_pinnumber=6}
+C {ipin.sym} 120 200 0 0 {name=p6 lab=parkb sim_pinnumber=7}
+C {iopin.sym} 120 240 0 0 {name=p7 lab=vdd sim_pinnumber=8}
+C {iopin.sym} 120 280 0 0 {name=p8 lab=vss sim_pinnumber=9}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 0 0 0 {name=Mref1
 l=4u
 w=2u
@@ -243,15 +242,6 @@ C {lab_pin.sym} 500 680 0 0 {name=l29 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 580 610 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 750 0 1 {name=l31 sig_type=std_logic lab=a}
 C {lab_pin.sym} 670 680 0 1 {name=l32 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 890 680 0 0 {name=Cres
-model=cap_cmim
-w=30u
-l=30u
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 890 610 0 1 {name=l33 sig_type=std_logic lab=a}
-C {lab_pin.sym} 890 750 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1220 680 0 0 {name=Mcsw
 l=0.13u
 w=4u
@@ -296,7 +286,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 1020 0 0 {name=l47 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 500 1020 0 0 {name=l47 sig_type=std_logic lab=tailb}
 C {lab_pin.sym} 580 950 0 1 {name=l48 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 580 1090 0 1 {name=l49 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 670 1020 0 1 {name=l50 sig_type=std_logic lab=vss}
@@ -320,7 +310,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1160 1020 0 0 {name=l55 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1160 1020 0 0 {name=l55 sig_type=std_logic lab=tailb}
 C {lab_pin.sym} 1240 950 0 1 {name=l56 sig_type=std_logic lab=dsum}
 C {lab_pin.sym} 1240 1090 0 1 {name=l57 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 1330 1020 0 1 {name=l58 sig_type=std_logic lab=vss}
@@ -349,9 +339,9 @@ C {lab_pin.sym} 1900 950 0 1 {name=l64 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 1900 1090 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1990 1020 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 1360 0 0 {name=Mpd
-l=2u
-w=10u
-ng=2
+l=1u
+w=5u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -361,9 +351,9 @@ C {lab_pin.sym} 580 1290 0 1 {name=l68 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 1430 0 1 {name=l69 sig_type=std_logic lab=dsum}
 C {lab_pin.sym} 670 1360 0 1 {name=l70 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 890 1360 0 0 {name=Mpm
-l=2u
-w=40u
-ng=8
+l=1u
+w=20u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -452,7 +442,179 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1490 1700 0 0 {name=l99 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1490 1700 0 0 {name=l99 sig_type=std_logic lab=tailb}
 C {lab_pin.sym} 1570 1630 0 1 {name=l100 sig_type=std_logic lab=bst}
 C {lab_pin.sym} 1570 1770 0 1 {name=l101 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1660 1700 0 1 {name=l102 sig_type=std_logic lab=vss}
+T {Tail bias TAILB for the output path, the cascodes and the boost: its own diode at 80 uA, so the gate charge of those tails settles in ns and stays off IREF} 420 1870 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 2040 0 0 {name=Mtg1
+l=4u
+w=16u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 500 2040 540 2040 {lab=iref}
+N 580 1970 580 2010 {lab=tgd}
+N 580 2070 580 2110 {lab=vss}
+N 580 2040 670 2040 {lab=vss}
+C {lab_pin.sym} 500 2040 0 0 {name=l300 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 580 1970 0 1 {name=l301 sig_type=std_logic lab=tgd}
+C {lab_pin.sym} 580 2110 0 1 {name=l302 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 670 2040 0 1 {name=l303 sig_type=std_logic lab=vss}
+T {eight IREF units, 80 uA into the PMOS mirror} 430 2140 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 890 2040 0 0 {name=Mtgsw
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 830 2040 870 2040 {lab=parkb}
+N 910 1970 910 2010 {lab=tgp}
+N 910 2070 910 2110 {lab=tgd}
+N 910 2040 1000 2040 {lab=vss}
+C {lab_pin.sym} 830 2040 0 0 {name=l304 sig_type=std_logic lab=parkb}
+C {lab_pin.sym} 910 1970 0 1 {name=l305 sig_type=std_logic lab=tgp}
+C {lab_pin.sym} 910 2110 0 1 {name=l306 sig_type=std_logic lab=tgd}
+C {lab_pin.sym} 1000 2040 0 1 {name=l307 sig_type=std_logic lab=vss}
+T {park switch} 760 2140 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 2040 0 0 {name=Mtgp
+l=1u
+w=16u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1160 2040 1200 2040 {lab=tgp}
+N 1240 1970 1240 2010 {lab=vdd}
+N 1240 2070 1240 2110 {lab=tgp}
+N 1240 2040 1330 2040 {lab=vdd}
+C {lab_pin.sym} 1160 2040 0 0 {name=l308 sig_type=std_logic lab=tgp}
+C {lab_pin.sym} 1240 1970 0 1 {name=l309 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1240 2110 0 1 {name=l310 sig_type=std_logic lab=tgp}
+C {lab_pin.sym} 1330 2040 0 1 {name=l311 sig_type=std_logic lab=vdd}
+T {PMOS diode, 1:1 mirror} 1090 2140 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1550 2040 0 0 {name=Mtgpu
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1490 2040 1530 2040 {lab=parkb}
+N 1570 1970 1570 2010 {lab=vdd}
+N 1570 2070 1570 2110 {lab=tgp}
+N 1570 2040 1660 2040 {lab=vdd}
+C {lab_pin.sym} 1490 2040 0 0 {name=l312 sig_type=std_logic lab=parkb}
+C {lab_pin.sym} 1570 1970 0 1 {name=l313 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1570 2110 0 1 {name=l314 sig_type=std_logic lab=tgp}
+C {lab_pin.sym} 1660 2040 0 1 {name=l315 sig_type=std_logic lab=vdd}
+T {park pull-up, turns the mirror off} 1420 2140 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 2040 0 0 {name=Mtgm
+l=1u
+w=16u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1820 2040 1860 2040 {lab=tgp}
+N 1900 1970 1900 2010 {lab=vdd}
+N 1900 2070 1900 2110 {lab=tailb}
+N 1900 2040 1990 2040 {lab=vdd}
+C {lab_pin.sym} 1820 2040 0 0 {name=l316 sig_type=std_logic lab=tgp}
+C {lab_pin.sym} 1900 1970 0 1 {name=l317 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 2110 0 1 {name=l318 sig_type=std_logic lab=tailb}
+C {lab_pin.sym} 1990 2040 0 1 {name=l319 sig_type=std_logic lab=vdd}
+T {80 uA into the tail diode} 1750 2140 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2210 2040 0 0 {name=Mtgdsw
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 2150 2040 2190 2040 {lab=parkb}
+N 2230 1970 2230 2010 {lab=tailb}
+N 2230 2070 2230 2110 {lab=tgs}
+N 2230 2040 2320 2040 {lab=vss}
+C {lab_pin.sym} 2150 2040 0 0 {name=l320 sig_type=std_logic lab=parkb}
+C {lab_pin.sym} 2230 1970 0 1 {name=l321 sig_type=std_logic lab=tailb}
+C {lab_pin.sym} 2230 2110 0 1 {name=l322 sig_type=std_logic lab=tgs}
+C {lab_pin.sym} 2320 2040 0 1 {name=l323 sig_type=std_logic lab=vss}
+T {park switch on the diode} 2080 2140 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2540 2040 0 0 {name=Mtgd
+l=4u
+w=16u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 2480 2040 2520 2040 {lab=tailb}
+N 2560 1970 2560 2010 {lab=tgs}
+N 2560 2070 2560 2110 {lab=vss}
+N 2560 2040 2650 2040 {lab=vss}
+C {lab_pin.sym} 2480 2040 0 0 {name=l324 sig_type=std_logic lab=tailb}
+C {lab_pin.sym} 2560 1970 0 1 {name=l325 sig_type=std_logic lab=tgs}
+C {lab_pin.sym} 2560 2110 0 1 {name=l326 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2650 2040 0 1 {name=l327 sig_type=std_logic lab=vss}
+T {tail diode, eight units: 8x the gm of IREF} 2410 2140 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2870 2040 0 0 {name=Mtgh
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 2810 2040 2850 2040 {lab=park}
+N 2890 1970 2890 2010 {lab=tailb}
+N 2890 2070 2890 2110 {lab=iref}
+N 2890 2040 2980 2040 {lab=vss}
+C {lab_pin.sym} 2810 2040 0 0 {name=l328 sig_type=std_logic lab=park}
+C {lab_pin.sym} 2890 1970 0 1 {name=l329 sig_type=std_logic lab=tailb}
+C {lab_pin.sym} 2890 2110 0 1 {name=l330 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 2980 2040 0 1 {name=l331 sig_type=std_logic lab=vss}
+T {holds TAILB on IREF in PD} 2740 2140 0 0 0.25 0.25 {}
+T {Keep-alive of the PMOS diode: 1 uA, so that DSUM recovers in ns after the boost even at the floor} 420 2210 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 2380 0 0 {name=Mkasw
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 500 2380 540 2380 {lab=parkb}
+N 580 2310 580 2350 {lab=dsum}
+N 580 2410 580 2450 {lab=kas}
+N 580 2380 670 2380 {lab=vss}
+C {lab_pin.sym} 500 2380 0 0 {name=l900 sig_type=std_logic lab=parkb}
+C {lab_pin.sym} 580 2310 0 1 {name=l901 sig_type=std_logic lab=dsum}
+C {lab_pin.sym} 580 2450 0 1 {name=l902 sig_type=std_logic lab=kas}
+C {lab_pin.sym} 670 2380 0 1 {name=l903 sig_type=std_logic lab=vss}
+T {park switch, no current in PD} 430 2480 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 890 2380 0 0 {name=Mka
+l=8u
+w=0.4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 830 2380 870 2380 {lab=tailb}
+N 910 2310 910 2350 {lab=kas}
+N 910 2410 910 2450 {lab=vss}
+N 910 2380 1000 2380 {lab=vss}
+C {lab_pin.sym} 830 2380 0 0 {name=l904 sig_type=std_logic lab=tailb}
+C {lab_pin.sym} 910 2310 0 1 {name=l905 sig_type=std_logic lab=kas}
+C {lab_pin.sym} 910 2450 0 1 {name=l906 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 2380 0 1 {name=l907 sig_type=std_logic lab=vss}
+T {1 uA from TAILB (5 uA per um at 4u), 4 uA more floor} 760 2480 0 0 0.25 0.25 {}

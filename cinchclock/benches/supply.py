@@ -1,8 +1,9 @@
 """Active supply current of the macro at 1.0 GHz, and the frequency pushing of a 5% VDD step."""
 
 from cinchclock.benches.common import main, record, supply
-from cinchclock.benches.duty import window
+from cinchclock.benches.duty import TOLERANCE, window
 from cinchclock.clock import clock_figures
+from cinchclock.errors import MeasurementError
 from cinchclock.waveform import window_average
 
 STEP = 0.05
@@ -18,6 +19,14 @@ def measure() -> dict:
     clock = clock_figures(time, table["v(clk_out)"], vdd, start + 1e-9, stop, minimum_cycles=10)
     first, last = float(clock.rising_edges[0]), float(clock.rising_edges[-1])
     current = -window_average(time, table["i(vdd)"], first, last)
+
+    # Refuse a window that the search left off 1.0 GHz
+    miss = clock.frequency / 1.0e9 - 1
+    if abs(miss) > TOLERANCE:
+        raise MeasurementError(
+            f"the 1.0 GHz window runs at {clock.frequency * 1e-9:.4f} GHz, {miss:+.1%} off its target, "
+            f"more than {TOLERANCE:.0%}"
+        )
 
     # Compare the frequency after the VDD step at the same VCTRL
     start, stop = window(time, table["v(window)"], 3)

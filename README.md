@@ -8,7 +8,7 @@ The leaf cells are xschem schematics under `xschem/`. The ring core is drawn in 
 
 ```
  VCTRL ──► vtoi ──VBN (I_cont, clamped at 80 uA)──► replica_bias ──VBP──┐
- IREF ───► (IREF diode: floor, clamp, swing reference, I0) ─────────────┤
+ IREF ───► (IREF diode: floor, clamp, swing reference, I0, TAILB) ──────┤
                                                                         ▼
            ┌──────────── vco_core (drawn) ─────────────────────────────────┐
            │ delay_cell x6, one crossed link into cell 1, two rows          │
@@ -27,8 +27,8 @@ The leaf cells are xschem schematics under `xschem/`. The ring core is drawn in 
 
 | Block | Function |
 |---|---|
-| vtoi | bottom-sensed VCTRL pair under a clamp from a 20 uA PMOS reference, a 2.5 uA floor and a start-up boost, mirrored by four into the tail diode that sets VBN |
-| replica_bias | PMOS-input OTA with follower level shifters, a replica half cell and a Miller capacitor, which set VBP so that the replica drops the swing of an rsil and PMOS-diode reference |
+| vtoi | bottom-sensed VCTRL pair under a clamp from a 20 uA PMOS reference, a 2.5 uA floor, a 1 uA keep-alive and a start-up boost, mirrored by four into the tail diode that sets VBN; a second tail bias, TAILB, from its own diode at 80 uA for the output path and the cascodes |
+| replica_bias | PMOS-input OTA with follower level shifters, a replica half cell and a Miller capacitor with a nulling resistor, which set VBP so that the replica drops the swing of an rsil and PMOS-diode reference; unity-gain 23 to 120 MHz over the corners |
 | delay_cell | NMOS pair 10u/0.13u, NMOS tail 4u/1u at VBN, PMOS loads 1.4u/0.13u at VBP, park switches with dummies |
 | gm_cell | two gain stages (12u/0.5u and 8u/0.4u pairs) ahead of a steering pair on a tail of two half units (I0 = 125 uA) |
 | combiner | sum, dump and reference rsil loads of 1.8 kOhm, and 1.5 I0 from three half units under a replica of the steering device |
@@ -74,11 +74,13 @@ The figures below come from `signoff run signoff/cinchclock.toml` and `signoff r
 | Supply ramp: clk_int cycles from release to READY | at least 264 (own row) | 268, READY 362.6 ns after release | supply_ramp, typical |
 | Period jitter at 1.0 GHz (stretch) | at most 2 ps | no figure: the deck's lone delay_cell is not in the macro's cell list | jitter |
 
-The crossings (slow at 85 C, fast at -40 C, fast at 1.08 V at both temperatures, typical with wcs and bcs passives) were run with the crossing probe and are tabled in the Crossings document: every case clocks at VCTRL = VDD, from 1.01 to 1.54 GHz on clk_int 200 ns after release. The block bench `bias_vtoi` at slow (schematic, `signoff sim signoff/cinchclock.toml bias_vtoi --corner slow --schematic`) gives I_cont of 72.7 uA at VCTRL = VDD - 0.1 V and 76.2 uA at VDD, with the lower VCTRL device 53 mV into triode at VDD - 0.1 V, and 13.5% per volt of supply pushing on I_cont alone.
+The block bench `bias_vtoi` at slow (`signoff sim signoff/cinchclock.toml bias_vtoi --corner slow`, this revision) gives I_cont of 75.5 uA at VCTRL = VDD - 0.1 V and 79.1 uA at VDD, with the lower VCTRL device 53 mV into triode at VDD - 0.1 V, and 20.9% per volt of supply pushing on I_cont alone; at typical I_cont is 7.26 uA at VCTRL = 0.3 V and 86.5 uA at VDD. `bias_swing` at typical gives a swing reference of 246.3 to 255.0 mV over -40 to 85 C.
 
-`make mc VDD=1.08 TEMP=-40 SAMPLES=100` was not run: at the mean run times of the CI run (92 s for a start-up sample and 910 s for a duty sample, which waits for READY and searches), its 100 start-up and 100 duty samples need about 1700 CPU-minutes, more than this revision's work allowed. Its result is listed as mc_100 in `signoff/pending`.
+The four transistor crossings (slow at 85 C, fast at -40 C, fast at 1.08 V at both temperatures) were rerun in this revision with the crossing probe through `signoff sim` and are tabled in the Crossings document: every case clocks at VCTRL = VDD, from 1.064 to 1.536 GHz on clk_int 200 ns after release, with the decision signal a - b at 98 to 186 mV peak to peak. The typical crossings with wcs and bcs passives were not rerun.
 
-The main open problems are the replica loop's bandwidth, which lets the ring stop after a fast VCTRL step and keeps the frequency drifting for more than 150 ns after a wake, and the decision signal, which is under the 150 mV peak of the output-path rules. The design notes record both, with the attempts made.
+`make mc VDD=1.08 TEMP=-40 SAMPLES=100` was not run: at the mean run times of the clean-clone CI run of commit 0a0c28a (92 s for a start-up sample, 910 s for a duty sample), its 100 start-up and 100 duty samples need more CPU time than this revision's work allowed. Its result is listed as mc_100 in `signoff/pending`.
+
+The main open problems are the output path's decision signal, which is under the 150 mV peak of the output-path rules and which loses cycles in some slow mismatch samples; the ring stopping for about 10 ns after each VCTRL step at fast; a systematic skew between the three output phases that grows to 6% of a cycle at fast; and operating points that ngspice does not find in some slow mismatch samples with PD high. The design notes record each, with the attempts made.
 
 ## Layout
 

@@ -8,7 +8,21 @@ One run per crossing of the crossing probe, `benches/crossing.sp` with `cinchclo
 
 The block benches `bias_swing`, `bias_vtoi` and `core_ratio` were not run at the crossings; the probe stands for them here.
 
-## Results
+## Results of this revision
+
+After the replica loop, vtoi and TAILB changes of this revision, the four transistor crossings were rerun through `signoff sim` (extracted core, the configuration as committed; the commands above). The probe deck had lacked a `delete all` before its `resume`, so through signoff sim it stopped at its 2 ns breakpoint and gave no figure; the lab header of the first table did not have that fault. The deck now clears the breakpoint.
+
+| Case | clk_int at 200 ns | Duty of clk_int | a - b, peak to peak | Sum minus 1.5 I0 on the loads, peak to peak | Swing | VBP |
+|---|---|---|---|---|---|---|
+| slow at 85 C | 1.064 GHz | 51.4% | 186 mV | 134 mV | 325 mV | 0.14 V |
+| fast at -40 C | 1.536 GHz | 51.3% | 166 mV | 113 mV | 219 mV | 0.43 V |
+| fast at 1.08 V, -40 C | 1.397 GHz | 51.1% | 166 mV | 115 mV | 222 mV | 0.22 V |
+| fast at 1.08 V, 85 C | 1.387 GHz | 52.0% | 98 mV | 70 mV | 228 mV | 0.22 V |
+
+Every rerun case clocks at VCTRL = VDD. At slow and 85 C the top is now 1.064 GHz at 200 ns, and VBP still sits at 0.14 V with the swing 325 mV, so the loop regulates near its floor there. The decision signal is still under the 150 mV peak (300 mV peak to peak) of the output-path rules in every case. The crossings with typical transistors and wcs or bcs passives were not rerun: they are not corners of the configuration, and the lab header of the first table was not kept.
+
+## Results of the previous revision
+
 
 | Case | clk_int at 200 ns | Duty of clk_int | a - b, peak to peak | Sum minus 1.5 I0 on the loads, peak to peak | Swing | VBP |
 |---|---|---|---|---|---|---|

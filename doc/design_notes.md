@@ -108,7 +108,7 @@ At fast, 85 C and VCTRL = VDD the difference a - b settles at about 80 mV peak t
 
 ## Slow settling of the replica loop and of VBN
 
-With the Miller capacitor sized for the floor, the replica loop's unity-gain frequency is near 1.5 MHz at the floor and a few MHz at the top, and its OTA tail (a copy of I_cont through a 1u/1u device) slews VBP at about 6 mV/ns. At fast the frequency at VCTRL = VDD still drifts by 4% between 80 and 280 ns after release (lab wake run). The wake_settle row at that corner is therefore open.
+With the Miller capacitor sized for the floor, the replica loop's unity-gain frequency is near 1.5 MHz at the floor and a few MHz at the top, and its OTA tail (a copy of I_cont through a 1u/1u device) slews VBP at about 6 mV/ns. At fast the frequency at VCTRL = VDD still drifts by 4% between 80 and 280 ns after release (lab wake run). The wake_settle row at that corner was therefore open. The loop's bandwidth and the vtoi changes of the notes below are the fix.
 
 ## Gm input offset over the 3 mV rule
 
@@ -116,16 +116,79 @@ A 30-sample lab run of one Gm cell gave an input offset of 7.4 mV sigma at typic
 
 ## Ring stops after a VCTRL step down
 
-In the duty bench at typical (extracted core, the CI configuration) the search steps VCTRL from VDD to 0.66 V in one go. I_cont then falls within nanoseconds, while the replica loop, with its unity-gain frequency of a few MHz, keeps VBP where it was. The loads are then far too strong for the new current, the swing collapses, the ring's gain falls under what it needs, and clk_int stops for about 40 ns (260 to 300 ns in that run) before the loop catches up. Each later step of the search meets a frequency that is still drifting with the loop's time constant of tens of ns, so the secant search wanders, and it ends at its 0.2 V stop with no period. The duty rows and the supply bench, which use the same search, therefore give no figure. The cause is the replica loop's bandwidth: a loop that follows I_cont within a few ns needs a larger OTA current and a smaller Miller capacitor, and its phase margin must then be proven again at the floor. That change was not made in this revision, and the rows stand in the pending list.
+In the duty bench at typical (extracted core, the CI configuration of commit 0a0c28a) the search steps VCTRL from VDD to 0.66 V in one go. I_cont then falls within nanoseconds, while the replica loop, with its unity-gain frequency of a few MHz, keeps VBP where it was. The loads are then far too strong for the new current, the swing collapses, the ring's gain falls under what it needs, and clk_int stops for about 40 ns (260 to 300 ns in that run) before the loop catches up. In lab step runs of the whole macro at typical (VCTRL from VDD to 0.55 VDD at 100 ns) the ring stopped for 110 to 140 ns. The old OTA's tail, a copy of I_cont through a 1u/2u device, sat in triode at the top (its drain at 1.106 V at VDD = 1.2 V in a lab operating point), so the loop's top unity-gain frequency was capped as well. The fix is the loop's bandwidth, in three recorded attempts on the replica OTA (stability bench through signoff sim at each corner, extracted core):
 
-## Operating point lost in six slow mismatch samples
+| Attempt | Change | Result |
+|---|---|---|
+| before | Miller 26u x 26u (about 1 pF), tail 1u/2u, pair 8u/2u, mirror L 4u | unity-gain 1.4 to 4.8 MHz |
+| 1 | Miller 13u x 13u, tail 4u, mirror 4u/1u | phase margin at the floor 43 degrees at fast -40 C, under 45 |
+| 2 | Miller 10u x 10u in series with a 20 to 30 kOhm nulling resistor, pair 16u/1u | phase margin at least 59.5 degrees at every corner |
+| 3, kept | as 2, with the resistor a 1u/22u rhigh (about 30 kOhm), tail 2u/1u in 2 fingers, mirror L 1u | phase margin floor/top 72.4/84.6 typical, 84.7/62.3 slow, 63.0/86.3 fast, 76.1/99.2 slow 85 C, 66.5/84.0 fast -40 C; unity-gain 16 to 34 MHz at the floor and 27 to 120 MHz at the top |
+
+With attempt 3 the ring keeps running through the step and settles at 0.58 GHz about 40 ns after it (lab step run at typical). The stability bench at typical in this revision's signoff sim run reads 72.39 and 84.53 degrees, 22.9 and 55.7 MHz.
+
+## Clamp reservoir and a slow PMOS mirror in vtoi
+
+With the faster replica loop the duty search at typical still missed: the signoff sim duty run at typical reported its 1.0 GHz window at 0.8177 GHz, 18.2% off, and the frequency wandered from 0.42 to 1.46 GHz as the search stepped VCTRL (read from that run's record). A lab step run (VCTRL held at 0.95 V, then 0.80 V from 100 ns, typical, extracted core) showed two causes:
+
+- The clamp node of vtoi carried a 30u x 30u cap_cmim (about 1.4 pF), meant to prime the control branch at release. It fed current above the clamp after every step up of VCTRL: at a constant 0.95 V the frequency fell from 1.50 to 1.35 GHz between 60 and 99 ns while the cap discharged, and after a step up from 0.66 to 0.95 V the search saw 1.46 GHz, above the clamped top of 1.27 GHz.
+- The PMOS mirror from DSUM to VBN (diode 10u/2u, output 40u/2u, about 1 pF of gate) made a pole of about 7 ns at the mid range: after the step DSUM moved from 0.535 to 0.603 V and the frequency followed from 1.34 to 0.98 GHz over 30 ns.
+
+The cap is gone and the mirror is 5u/1u into 20u/1u in four fingers, the same ratio with a quarter of the gate area. In the same lab step run the frequency is within 1% of its final 1.03 GHz 12 to 15 ns after the step, and at a constant 0.95 V, inside the clamp, it drifts from 1.35 to 1.32 GHz (3%) between 45 and 99 ns, against 10% before. The supply pushing of I_cont alone stays at 13.6 %/V (bias_vtoi at typical, schematic).
+
+## Boost left the floor drifting for 200 ns
+
+At VCTRL = 0.3 V the start-up boost (60 uA into the PMOS diode for a few ns after release) pulled DSUM to 0.44 V. At the floor that mirror carries no current, so DSUM recovered only through the diode's subthreshold current: in the wake bench at typical (signoff sim, this revision, before the fix) the frequency after release started at 1.25 GHz and was still falling at 0.114 GHz 184 ns later, and the wake script gave no figure. A keep-alive of about 1 uA from TAILB (0.4u/8u, with a park switch so that PD draws nothing) now flows through the diode at all times; it adds about 4 uA to the floor. I_cont at VCTRL = 0.3 V is 7.26 uA and at VDD 86.5 uA (bias_vtoi at typical, schematic). In a lab wake run at typical the floor frequency is 0.218 GHz and stays within 2% of it from about 82 ns after release.
+
+## IREF kicked by the tails at release
+
+When PD falls, the parked tail devices of the Gm cells, the converter and the cascodes, all with their gates on IREF, take their gate charge from the IREF diode at once. In a lab wake run at typical IREF jumped from 0.557 to 0.66 V within 1 ns of release and relaxed over about 100 ns through the 20 uA diode, and the swing reference and the clamp followed it: the frequency at VCTRL = VDD drifted from 1.73 to 1.30 GHz by 190 ns. vtoi now makes a second bias, TAILB, from its own diode at 80 uA (eight IREF units through a 1:1 PMOS mirror), and the output path, the vtoi cascodes and the boost take their gates from TAILB; IREF then carries only the diode, the mirrors of the bias blocks and the core's Gm tails. In the lab wake run with TAILB the frequency at VDD is within 2% of 1.271 GHz about 75 ns after release.
+
+## Floating pair source in the duty loop
+
+In PD the duty loop's pair source (et) was held by nothing once its tail switch opened. In a lab operating point of slow mismatch sample 2 the operating point converged once the duty loop was removed, or once et had a pull-down. A 0.5u/0.13u pull-down with its gate on park now holds et at VSS in PD.
+
+## Operating point lost in slow mismatch samples
 
 In the start-up row (30 samples at slow, extracted core, the CI configuration) six samples (2, 3, 9, 11, 14, 18) stop before the first time point: dynamic and true gmin stepping and source stepping all fail, the transient operating point ends with 'timestep too small', and every node reads NaN. The r3_cmc model of the long rsil bars (duty_loop's filters, i2cmos's pre-amp loads, the swing reference) warns that its internal voltages pass vmax during gmin stepping. Adding 1 TOhm shunts on every node (rshunt) or raising gmin to 1e-10 did not help on sample 2 (lab runs of that sample's deck, operating point only). Dropping either the MOS or the passive mismatch library let the operating point converge, but that changes the random draws of the other library, so it does not isolate the device. A start from zero volts (uic) with the supplies and IREF ramped in 20 ns under PD, released at 80 ns, skips the operating point; on samples 2 and 3 it ran, but the ring did not start within 85 ns of release (lab runs of both samples), so that start-up deck was not adopted. The cause is still open.
 
-## Function ratio wrong at the floor (cause not found)
+In this revision the start-up row at slow (signoff sim, 30 samples, extracted core) first lost 13 samples the same way (2, 3, 6, 7, 8, 12, 13, 16, 17, 18, 23, 24 and 28), with the new replica loop, TAILB and the 10 MOhm on the reference. Lab operating points of those samples' decks (PD high, VCTRL = VDD) showed:
 
-In the CI run of commit 0a0c28a the function bench reads CLK_OUT over the ring frequency as 2.9997 to 3.0006 at VCTRL = VDD at every corner, but 0.201 (typical), 2.497 (slow) and 0.226 (fast) at VCTRL = 0.3 V. A ratio far under one means that the ring frequency counted from the crossings of p1 and n1 is several times CLK_OUT's, so either the ring taps cross more than twice a period at the floor or the output path drops most of its cycles there. The waveforms have not been read yet, and no fix was tried; the function rows stand in the pending list.
+- The reference's 10 MOhm is not the cause: sample 2 fails without it as well.
+- The rsil model is not the cause: sample 3 fails with every rsil bar of the schematic blocks replaced by an ideal resistor.
+- At typical, 27 nodes sit between the rails in PD (lab operating point of the whole macro): the pair and follower sources of each Gm cell (cs, t1, t2), the combiner's rcs, current_amp's t1 and t2, i2cmos's s1, replica_bias's refl, repl and rtail, vtoi's a and nc, and the first ring tail. Each is a source that follows a gate with no current, held only by leakage. With a 100 MOhm pull on each (lab only), sample 2 converged; samples 3, 6 and 7 did not.
+- The operating point exists: sample 3 converges when every node is seeded (.nodeset) with the typical PD operating point scaled to 1.08 V, and samples 2, 3 and 6 converge with only the macro's own parked nets seeded; sample 7 needed IREF, TAILB and the flops' outputs as well. Raising gminsteps and srcsteps to 100 and itl1 to 1000 did not help samples 3, 4 and 6.
+
+So ngspice's gmin and source stepping fail to reach an operating point that the circuit has. A nodeset of the parked nets in the bench fixture was tried on the whole row: 9 of 30 samples still failed (3, 4, 6, 12, 16, 19, 22, 25, 27), a different set, so it was not kept. With the circuit as committed and no nodeset, the row loses samples 4, 12, 16, 19, 20, 25 and 30 (signoff sim at slow, 30 samples). The leakage-held nodes above are still undefined in PD; parking them means park devices inside the Gm cells and the combiner of the drawn core, which this revision did not draw. Both stay in the pending list.
+
+## CLK_OUT drops cycles in some slow mismatch samples
+
+In the start-up run at slow with the circuit as committed (signoff sim, 30 samples, extracted core), 7 samples lose their operating point (previous note), 19 settle at 1.126 to 1.241 GHz, and samples 5, 11, 26 and 27 read 0.765, 0.799, 0.802 and 0.584 GHz. In the run before the OTA mirror change (same samples, 0.773, 0.780 and 0.485 GHz in samples 5, 11 and 26), reading sample 26's record: the ring runs at 1.22 GHz times three throughout, clk_int follows it at 1.23 GHz from 30 to 50 ns after release and then drops to 0.81 to 0.84 GHz; sample 5 drops from 40 ns on. The converter loses crossings once the duty loop has moved its offset, at the top frequency at slow, where the decision signal is smallest. This is the output-path rule on the decision signal (pending list, output_path_rules), seen here as a lost clock in mismatch samples; it is not fixed.
+
+## Three output phases with a systematic skew
+
+CLK_OUT's cycles come in turn from the three Gm cells, so a skew between their paths repeats every three cycles. At VCTRL = VDD the cycle frequencies at the end of the wake record group into three phases with means of 1.308, 1.291 and 1.328 GHz at typical (plus or minus 1.4%), 1.172, 1.181 and 1.177 GHz at slow, and at fast every third cycle runs at 1.44 to 1.48 GHz against 1.56 to 1.59 GHz for the other two (wake bench, signoff sim at each corner, this revision). At fast the wake script therefore finds no cycle from which every later one is within 2% of the settled 1.533 GHz, and gives no figure, although the frequency averaged over each ring period is within 2% about 50 ns after release. The skew comes from the drawn core or the Gm paths; it was not traced in this revision, and wake_settle at fast stays in the pending list.
+
+## Ring stops after a VCTRL step at fast
+
+In the duty bench at fast (signoff sim, this revision) every step of the search stops the ring for about 10 ns, after steps down and after steps up: the first step from 1.32 to 0.736 V takes the differential sum signal from 54 mV to 3 mV peak to peak, and the 1.0 GHz search ends with no period at VCTRL = 1.000 V; the 0.5 GHz search ends at its 0.2 V stop. A lab step run at fast (VCTRL from VDD to 0.736 V at 100 ns, extracted core) shows VBN falling to 0.44 V for about 10 ns against 0.572 V settled, DSUM rising to 0.862 V against 0.722 V, and the replica loop driving VBP to 0.636 V against 0.475 V; the ring's differential swing falls from 274 mV to under 10 mV from 108 to 118 ns and is back by 125 ns. The VCTRL device's gate charge kicks the sense diode down when VCTRL falls, which accounts for part of the dip. Attempt 1: a 20 kOhm rhigh in series with the control pair's gates (a pole near 6 ns) took the dip of VBN to 0.481 V, but the ring still stopped from 110 to 117 ns (lab run), so it was not kept. Why I_cont dips below its final value by more than the step asks is not explained yet; the duty rows at fast stay in the pending list.
+
+## Duty search blind under 0.25 GHz
+
+At slow the duty search's first step, from VDD to 0.55 VDD, lands near the floor, where clk_int gives fewer than three cycles in the 12 ns measuring window; the search then stopped with no period, and the failed measure voided the run (duty bench at slow, signoff sim, this revision). The search now runs 12 ns more and takes one cycle in the last 24 ns when three do not fit, which reads down to about 0.08 GHz, and the configuration lists that measure as one that may fail. The supply bench uses the same search and has the same change.
+
+## Supply pushing from the replica OTA's gain
+
+With the mirror of the replica OTA at 2u/1u (attempt 3 of the loop's bandwidth), the supply bench at typical read 30.8 %/V of pushing at 0.998 GHz, over the 30 %/V row. A lab DC sweep of the bias blocks with the core (VCTRL = 0.8 V, VDD 1.14 to 1.26 V, typical) split it: the swing reference held within 0.2 mV, but the replica's drop fell from 257.5 to 253.4 mV, because VBP must follow VDD and the OTA's gain at that point (about 30 dB) leaves a few mV of error; that alone is about 13 %/V of frequency. VBN moved 2.4 mV, the rest. The mirror at 2u/2u cut the replica's drift to 2.9 mV over the same sweep (4u/2u: 3.5 mV; the input pair at 2u length: 5.0 mV). With 2u/2u the phase margin stays at 65 degrees or more at the five stability corners (74.3/80.5 typical, 69.2/69.8 slow, 65.3/82.0 fast, 80.1/103.6 slow 85 C, 66.1/79.6 fast -40 C, floor/top), and the supply bench at typical reads 28.8 %/V at 0.997 GHz, with 2.87 mA. The OTA's DC gain at the top is 18 dB at slow and 12.6 dB at slow 85 C, where VBP sits near 0.15 V and the mirror's output device leaves saturation; an OTA whose output is referred to VDD would remove this error and is the better fix.
+
+## IREF slow after a supply ramp
+
+In lab runs of slow mismatch samples 2, 3, 6 and 7 started from zero volts with VDD, the bench rails and IREF ramped in 40 ns under PD and PD released at 100 ns, every sample ran (no operating point is needed), but the first clk_int edge came 27 to 29 ns after release and the frequency was still rising 90 ns after it. IREF sat at 0.40 to 0.43 V at release against 0.58 V settled: it carries about 10 pF of mirror gates (read from its slope, 1.8 mV/ns at about 20 uA), and when park rose near the end of the ramp TAILB's hold switch shared charge with it. A release that soon after power-up therefore starts slowly; the supply-ramp row (no runt, READY's count) is met, but the wake rows assume settled bias.
+
+## Function ratio wrong at the floor
+
+In the CI run of commit 0a0c28a the function bench reads CLK_OUT over the ring frequency as 2.9997 to 3.0006 at VCTRL = VDD at every corner, but 0.201 (typical), 2.497 (slow) and 0.226 (fast) at VCTRL = 0.3 V. A ratio far under one means that the ring frequency counted from the crossings of p1 and n1 is several times CLK_OUT's, so either the ring taps cross more than twice a period at the floor or the output path drops most of its cycles there. Reading that run's function record at typical and VCTRL = 0.3 V: the ring taps p1 and n1 both sat at 1.167 V, so the ring had stopped, while CLK_OUT still toggled at 0.18 GHz. The ring stopped because the old replica loop slewed VBP at 1.4 uA into 1 pF; the output path, converter and duty loop, then oscillated on its own. With the faster replica loop (Ring stops after a VCTRL step down) the function bench at typical reads 3.0085 at VCTRL = 0.3 V, where clk_int runs at 0.141 GHz (signoff sim function run at typical, this revision, before the vtoi mirror change). Whether the converter and duty loop still clock with the ring stopped has not been tested since; a stopped ring that gives a false clock on CLK_OUT stays in the pending list.
 
 ## Jitter deck lost its delay cell
 
-The jitter deck instantiates a lone delay_cell beside the ring to run .noise on it. Since vco_core is taken from its layout, the macro configuration no longer carries delay_cell as a schematic of its own, and the deck stops with 'unknown subckt' in every run of CI. The stretch row gives no figure; listing delay_cell among the configuration's cells is the fix to try.
+The jitter deck instantiates a lone delay_cell beside the ring to run .noise on it. Once vco_core was taken from its layout, the macro configuration no longer carried delay_cell as a schematic of its own, and the deck stopped with 'unknown subckt' in every run of CI, so the stretch row gave no figure. The configuration's cell list now names delay_cell and gm_cell as well. At typical the estimate reads 2.91 ps (682 uV of integrated cell noise over a ring slope of 0.468 V/ns; signoff sim jitter at typical, this revision), over the 2 ps stretch. It covers the ring only, as its script says: the noise of the Gm cells, current_amp, the converter, the duty loop and the clock gate is left out.
