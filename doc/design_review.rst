@@ -172,7 +172,7 @@ The landed first cut was run on a fresh clone and its output path was probed on 
      - medium
      - Shorter benches.
      - the README's CI table
-     - yes; the extracted core made every run slower, and CI is over 30 minutes (signoff/pending, ci_time)
+     - yes; the extracted core made every run slower, and CI is over 30 minutes: 67 minutes in the previous revision's clean-clone run, and this revision's duty runs are slower again (README, section CI; signoff/pending, ci_time)
 
 Review of the revised output path
 ---------------------------------

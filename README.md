@@ -28,7 +28,7 @@ The leaf cells are xschem schematics under `xschem/`. The ring core is drawn in 
 | Block | Function |
 |---|---|
 | vtoi | bottom-sensed VCTRL pair under a clamp from a 20 uA PMOS reference, a 2.5 uA floor, a 1 uA keep-alive and a start-up boost, mirrored by four into the tail diode that sets VBN; a second tail bias, TAILB, from its own diode at 80 uA for the output path and the cascodes |
-| replica_bias | PMOS-input OTA with follower level shifters, a replica half cell and a Miller capacitor with a nulling resistor, which set VBP so that the replica drops the swing of an rsil and PMOS-diode reference; unity-gain 23 to 120 MHz over the corners |
+| replica_bias | PMOS-input OTA with follower level shifters, a replica half cell and a Miller capacitor with a nulling resistor, which set VBP so that the replica drops the swing of an rsil and PMOS-diode reference; unity-gain 27 to 96 MHz over five corners (stability bench, this revision) |
 | delay_cell | NMOS pair 10u/0.13u, NMOS tail 4u/1u at VBN, PMOS loads 1.4u/0.13u at VBP, park switches with dummies |
 | gm_cell | two gain stages (12u/0.5u and 8u/0.4u pairs) ahead of a steering pair on a tail of two half units (I0 = 125 uA) |
 | combiner | sum, dump and reference rsil loads of 1.8 kOhm, and 1.5 I0 from three half units under a replica of the steering device |
@@ -52,27 +52,28 @@ PD clears READY at once. READY's fall reaches GATE on rising edges of clk_int, s
 
 ## Results
 
-The figures below come from `signoff run signoff/cinchclock.toml` and `signoff run signoff/cinchclock_core.toml` in the clean-clone CI run of commit 0a0c28a, which holds this revision's circuits, benches and configuration (the commit after it changes only the documents and the wording of the pending list). Every macro row runs on the capacitance extraction of the drawn core (vco_core) with the other blocks from their schematic netlists. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. Rows that give no figure, or miss, stand in `signoff/pending` with their reason.
+The figures below come from this revision's `signoff sim` runs of each bench at each corner (the commands in the design notes and the Crossings document), on the circuits of commit afdf202, and from a first clean-clone CI attempt on that commit, stopped after 50 minutes (section CI); the power-down figures come from that attempt. The CI run of commit 736b935 repeats the same decks with the same seeds. Every macro row runs on the capacitance extraction of the drawn core (vco_core) with the other blocks from their schematic netlists. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. Rows that give no figure, or miss, stand in `signoff/pending` with their reason.
 
 | Figure | Limit | Measured | Bench, corners, source |
 |---|---|---|---|
-| CLK_OUT frequency at VCTRL = VDD | at least 1.0 GHz | typical 1.315 GHz (-40 C) and 1.274 GHz (85 C); slow 1.151 and 1.036 GHz; fast 1.499 and 1.523 GHz | span, every corner at -40 and 85 C, extracted core |
-| CLK_OUT frequency at VCTRL = 0.3 V | at most 0.5 GHz | typical 0.185 and 0.178 GHz; slow 0.117 and 0.111 GHz; fast 0.259 and 0.238 GHz | span, as above |
-| Linearity over the middle 80% of the span | at most 5% (stretch 3%) | 0.96% | linearity, typical, extracted core |
-| Gain over that band | none | 2.99 GHz/V | linearity, typical |
-| Duty cycle at 0.5 and 1.0 GHz, and over 10 mismatch samples | 42 to 58% | no figure: the search's first VCTRL step stops the ring for about 40 ns | duty, every corner and 10 typical samples |
-| First full-swing edge and settling after PD falls | 20 ns, 150 ns | no figure: the frequency still drifts by more than 2% at the end of the record | wake, every corner |
-| Power-down current | at most 5 uA | 0.162 uA typical, 0.125 uA slow, 1.383 uA fast | pd, every corner |
-| Last CLK_OUT pulse after PD rises, PD at 0.1, 0.45 and 0.8 of a period | at least 90% (own row) | 97.4 to 100.3%, no runt | pd, typical |
-| Start-up at VCTRL = VDD over 30 mismatch samples | at least 1.0 GHz | 24 samples settle at 1.039 to 1.153 GHz; 6 samples give no figure, their operating point fails | startup, slow |
-| Active supply current at 1.0 GHz, and pushing | at most 3 mA; 30%/V (own row) | no figure: the supply bench's search fails as the duty bench's does | supply, typical |
-| CLK_OUT over ring frequency | 2.97 to 3.03 | at VCTRL = VDD 2.9997 typical, 3.0004 slow, 3.0006 fast; at 0.3 V 0.201, 2.497 and 0.226 | function, every corner |
-| Summed Gm current's crossings over ring frequency, core alone | 2.97 to 3.03 | 3.0041 typical, 3.0059 slow, 3.0033 fast | core_ratio, extracted core biased by the macro's bias blocks |
-| Replica loop phase margin | at least 45 degrees | 76.4 to 76.9 degrees at the floor, 83.1 to 89.1 degrees at the top | stability, every corner |
-| Duty loop: overshoot after a 12 mV offset step | at most 20% (own row) | 0%; loop gain 0.72, settled in 11.6 ns | duty_loop_step, typical, converter and duty loop from schematics |
-| Supply ramp under PD, then release: CLK_OUT edges and runts before READY | 0 (own rows) | 0 and 0, counted from VDD at 90%; CLK_OUT rises to 23.8% of VDD while VDD is under 0.6 V | supply_ramp, typical |
-| Supply ramp: clk_int cycles from release to READY | at least 264 (own row) | 268, READY 362.6 ns after release | supply_ramp, typical |
-| Period jitter at 1.0 GHz (stretch) | at most 2 ps | no figure: the deck's lone delay_cell is not in the macro's cell list | jitter |
+| CLK_OUT frequency at VCTRL = VDD | at least 1.0 GHz | typical 1.286 GHz at 85 C, no figure at -40 C (operating point lost); slow 1.176 GHz (-40 C) and 1.064 GHz (85 C); fast 1.536 and 1.531 GHz | span, every corner at -40 and 85 C, extracted core |
+| CLK_OUT frequency at VCTRL = 0.3 V | at most 0.5 GHz | typical 0.261 GHz at 85 C, no figure at -40 C; slow 0.174 and 0.190 GHz; fast 0.272 and 0.385 GHz | span, as above |
+| Linearity over the middle 80% of the span | at most 5% (stretch 3%) | 1.69% | linearity, typical, extracted core |
+| Gain over that band | none | 2.73 GHz/V | linearity, typical |
+| Duty cycle at 1.0 and 0.5 GHz | 42 to 58% | typical 48.9 to 49.9%; slow 47.8 to 49.8%; fast no figure, the ring stops for about 10 ns after each step of the search | duty, every corner |
+| Duty cycle over 10 typical mismatch samples | 42 to 58% | 43.9 to 55.0% in samples 1, 2, 4, 6 and 10; no figure in samples 3, 7, 8 and 9 (the search lands more than 1% off) and 5 (operating point lost) | duty, 10 samples |
+| First full-swing edge and settling after PD falls (VCTRL = 0.3 V and VDD) | 20 ns, 150 ns | typical 9.3 and 10.1 ns, 81.7 and 43.5 ns; slow 11.7 and 11.8 ns, 95.5 and 31.4 ns; fast no figure, every third cycle runs 6% slow | wake, every corner |
+| Power-down current | at most 5 uA | typical 0.168 uA, slow 0.125 uA; fast not read (its run was stopped with the first CI attempt) | pd, every corner |
+| Start-up at VCTRL = VDD over 30 mismatch samples | at least 1.0 GHz | 19 samples settle at 1.126 to 1.241 GHz; samples 5, 11, 26 and 27 read 0.765, 0.799, 0.802 and 0.584 GHz (clk_int drops cycles); 7 samples lose their operating point | startup, slow |
+| Active supply current at 1.0 GHz | at most 3 mA | 2.87 mA at 0.997 GHz | supply, typical |
+| Frequency pushing from a 5% VDD step at 1.0 GHz | at most 30%/V (own row) | 28.8%/V | supply, typical |
+| CLK_OUT over ring frequency | 2.97 to 3.03 | at VCTRL = VDD 3.0000 typical, 2.9997 slow, 3.0000 fast; at 0.3 V 3.0004, 3.0009 and 2.9992 | function, every corner |
+| Summed Gm current's crossings over ring frequency, core alone | 2.97 to 3.03 | 2.9995 to 3.0017 over typical, slow and fast | core_ratio, extracted core biased by the macro's bias blocks |
+| Replica loop phase margin, floor and top | at least 45 degrees | 74.3 and 80.5 typical, 69.2 and 69.8 slow, 65.3 and 82.0 fast | stability, every corner |
+| Duty loop: overshoot after a 12 mV offset step | at most 20% (own row) | 0% | duty_loop_step, typical, converter and duty loop from schematics |
+| Supply ramp under PD, then release: CLK_OUT edges and runts before READY | 0 (own rows) | 0 and 0 | supply_ramp, typical |
+| Supply ramp: clk_int cycles from release to READY | at least 264 (own row) | 268 | supply_ramp, typical |
+| Period jitter at 1.0 GHz (stretch) | at most 2 ps | 2.91 ps, the ring only | jitter, typical |
 
 The block bench `bias_vtoi` at slow (`signoff sim signoff/cinchclock.toml bias_vtoi --corner slow`, this revision) gives I_cont of 75.5 uA at VCTRL = VDD - 0.1 V and 79.1 uA at VDD, with the lower VCTRL device 53 mV into triode at VDD - 0.1 V, and 20.9% per volt of supply pushing on I_cont alone; at typical I_cont is 7.26 uA at VCTRL = 0.3 V and 86.5 uA at VDD. `bias_swing` at typical gives a swing reference of 246.3 to 255.0 mV over -40 to 85 C.
 
@@ -117,7 +118,9 @@ Other targets run the same benches elsewhere: `make corners` at the slow and fas
 
 ## CI
 
-`.ci/run` installs the Python packages, builds the netlists, the sequencer library, the drawn core and its picture, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints the pending list. On a fresh clone with an empty HOME it took 67 minutes on 8 cores and ended SIGNOFF OPEN for the macro and SIGNOFF PASS for the core, with 509 CPU-minutes of ngspice runs, over the 30-minute aim (listed as ci_time in `signoff/pending`). Each ngspice run is single-threaded; the seconds below are each run's wall time in that CI run, from its deck's writing to its log's last line, with up to eight runs sharing the eight cores.
+`.ci/run` installs the Python packages, builds the netlists, the sequencer library, the drawn core and its picture, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints the pending list.
+
+In this revision a first clean-clone run with an empty HOME, on commit afdf202, was stopped after 50 minutes: the span run at typical, -40 C had lost its operating point, a row that the pending list did not hold, so that run could only end SIGNOFF FAIL. By then it had finished 5 of the 6 span runs, the linearity run and 11 of the 13 duty runs (their wall times, read as below: duty 1270 s mean and 1593 s longest, span 919 and 1117 s, linearity 856 s, so each run is slower than in the previous revision) and had started pd, wake and start-up. Commit 736b935 adds the span rows to the pending list; its clean-clone run was started at once and had not finished when this revision's documents were written, so its verdict and times are not recorded here. The CPU time is still over the 30-minute aim (ci_time in `signoff/pending`). The table below is from the clean-clone CI run of commit 0a0c28a, the previous revision, which took 67 minutes on 8 cores and 509 CPU-minutes of ngspice runs; each ngspice run is single-threaded, and the seconds are each run's wall time from its deck's writing to its log's last line, with up to eight runs sharing the eight cores.
 
 | Bench | Runs | Seconds per run (mean) | Seconds per run (longest) |
 |---|---|---|---|

@@ -125,7 +125,7 @@ In the duty bench at typical (extracted core, the CI configuration of commit 0a0
 | 2 | Miller 10u x 10u in series with a 20 to 30 kOhm nulling resistor, pair 16u/1u | phase margin at least 59.5 degrees at every corner |
 | 3, kept | as 2, with the resistor a 1u/22u rhigh (about 30 kOhm), tail 2u/1u in 2 fingers, mirror L 1u | phase margin floor/top 72.4/84.6 typical, 84.7/62.3 slow, 63.0/86.3 fast, 76.1/99.2 slow 85 C, 66.5/84.0 fast -40 C; unity-gain 16 to 34 MHz at the floor and 27 to 120 MHz at the top |
 
-With attempt 3 the ring keeps running through the step and settles at 0.58 GHz about 40 ns after it (lab step run at typical). The stability bench at typical in this revision's signoff sim run reads 72.39 and 84.53 degrees, 22.9 and 55.7 MHz.
+With attempt 3 the ring keeps running through the step and settles at 0.58 GHz about 40 ns after it (lab step run at typical). The stability bench at typical read 72.39 and 84.53 degrees, 22.9 and 55.7 MHz with this loop; after the mirror change of the note "Supply pushing from the replica OTA's gain" it reads 74.3 and 80.5 degrees, 41.6 and 51.1 MHz (signoff sim at typical, this revision).
 
 ## Clamp reservoir and a slow PMOS mirror in vtoi
 
