@@ -52,7 +52,7 @@ PD clears READY at once. READY's fall reaches GATE on rising edges of clk_int, s
 
 ## Results
 
-The figures below come from this revision's `signoff sim` runs of each bench at each corner (the commands in the design notes and the Crossings document), on the circuits of commit afdf202, and from a first clean-clone CI attempt on that commit, stopped after 50 minutes (section CI); the power-down figures come from that attempt. The CI run of commit 736b935 repeats the same decks with the same seeds. Every macro row runs on the capacitance extraction of the drawn core (vco_core) with the other blocks from their schematic netlists. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. Rows that give no figure, or miss, stand in `signoff/pending` with their reason.
+The figures below come from this revision's `signoff sim` runs of each bench at each corner (the commands in the design notes and the Crossings document), on the circuits of commit afdf202, and from the clean-clone CI run of commit 736b935 (section CI), which repeats the same decks with the same seeds; the power-down figures come from that CI run. Every macro row runs on the capacitance extraction of the drawn core (vco_core) with the other blocks from their schematic netlists. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. Rows that give no figure, or miss, stand in `signoff/pending` with their reason.
 
 | Figure | Limit | Measured | Bench, corners, source |
 |---|---|---|---|
@@ -63,7 +63,7 @@ The figures below come from this revision's `signoff sim` runs of each bench at 
 | Duty cycle at 1.0 and 0.5 GHz | 42 to 58% | typical 48.9 to 49.9%; slow 47.8 to 49.8%; fast no figure, the ring stops for about 10 ns after each step of the search | duty, every corner |
 | Duty cycle over 10 typical mismatch samples | 42 to 58% | 43.9 to 55.0% in samples 1, 2, 4, 6 and 10; no figure in samples 3, 7, 8 and 9 (the search lands more than 1% off) and 5 (operating point lost) | duty, 10 samples |
 | First full-swing edge and settling after PD falls (VCTRL = 0.3 V and VDD) | 20 ns, 150 ns | typical 9.3 and 10.1 ns, 81.7 and 43.5 ns; slow 11.7 and 11.8 ns, 95.5 and 31.4 ns; fast no figure, every third cycle runs 6% slow | wake, every corner |
-| Power-down current | at most 5 uA | typical 0.168 uA, slow 0.125 uA; fast not read (its run was stopped with the first CI attempt) | pd, every corner |
+| Power-down current | at most 5 uA | typical 0.168 uA, slow 0.125 uA, fast 1.530 uA | pd, every corner |
 | Start-up at VCTRL = VDD over 30 mismatch samples | at least 1.0 GHz | 19 samples settle at 1.126 to 1.241 GHz; samples 5, 11, 26 and 27 read 0.765, 0.799, 0.802 and 0.584 GHz (clk_int drops cycles); 7 samples lose their operating point | startup, slow |
 | Active supply current at 1.0 GHz | at most 3 mA | 2.87 mA at 0.997 GHz | supply, typical |
 | Frequency pushing from a 5% VDD step at 1.0 GHz | at most 30%/V (own row) | 28.8%/V | supply, typical |
@@ -120,22 +120,22 @@ Other targets run the same benches elsewhere: `make corners` at the slow and fas
 
 `.ci/run` installs the Python packages, builds the netlists, the sequencer library, the drawn core and its picture, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints the pending list.
 
-In this revision a first clean-clone run with an empty HOME, on commit afdf202, was stopped after 50 minutes: the span run at typical, -40 C had lost its operating point, a row that the pending list did not hold, so that run could only end SIGNOFF FAIL. By then it had finished 5 of the 6 span runs, the linearity run and 11 of the 13 duty runs (their wall times, read as below: duty 1270 s mean and 1593 s longest, span 919 and 1117 s, linearity 856 s, so each run is slower than in the previous revision) and had started pd, wake and start-up. Commit 736b935 adds the span rows to the pending list; its clean-clone run was started at once and had not finished when this revision's documents were written, so its verdict and times are not recorded here. The CPU time is still over the 30-minute aim (ci_time in `signoff/pending`). The table below is from the clean-clone CI run of commit 0a0c28a, the previous revision, which took 67 minutes on 8 cores and 509 CPU-minutes of ngspice runs; each ngspice run is single-threaded, and the seconds are each run's wall time from its deck's writing to its log's last line, with up to eight runs sharing the eight cores.
+The clean-clone run of commit 736b935 with an empty HOME took 66 minutes on 8 cores (484 CPU-minutes) and exited 0: SIGNOFF OPEN for the macro (13 of 28 items met, every other one in `signoff/pending`) and SIGNOFF PASS for the core. That is over the 30-minute aim (ci_time in `signoff/pending`). A first clean-clone attempt on commit afdf202 was stopped after 50 minutes, because its span run at typical, -40 C had lost its operating point, a row that the pending list did not yet hold. Each ngspice run is single-threaded. The seconds below are each run's wall time in the 736b935 run, from its deck's writing to its log's last line, with up to eight runs sharing the eight cores.
 
 | Bench | Runs | Seconds per run (mean) | Seconds per run (longest) |
 |---|---|---|---|
-| duty | 13 | 910 | 1301 |
-| span | 6 | 799 | 964 |
-| pd | 6 | 666 | 785 |
-| startup | 30 | 92 | 119 |
-| wake | 3 | 814 | 904 |
-| function | 3 | 724 | 810 |
-| linearity | 1 | 789 | 789 |
-| supply | 1 | 721 | 721 |
-| supply_ramp | 1 | 600 | 600 |
-| core | 3 | 96 | 97 |
-| duty_loop_step | 1 | 116 | 116 |
-| stability | 3 | 5 | 5 |
-| jitter | 3 | 0 | 0 |
+| duty | 13 | 1032 | 1446 |
+| span | 6 | 631 | 926 |
+| pd | 6 | 499 | 537 |
+| startup | 30 | 84 | 114 |
+| function | 3 | 622 | 698 |
+| wake | 3 | 600 | 669 |
+| supply | 1 | 853 | 853 |
+| linearity | 1 | 701 | 701 |
+| supply_ramp | 1 | 422 | 422 |
+| core | 3 | 106 | 146 |
+| jitter | 3 | 101 | 127 |
+| duty_loop_step | 1 | 97 | 97 |
+| stability | 3 | 6 | 8 |
 
 The extracted core costs about a fifth more per simulated ns than the schematic core did, and the duty bench and its ten mismatch samples take the largest share, because each run waits 272 clk_int cycles for READY before its search. The design review, the design notes and the crossings are under `doc/`.
