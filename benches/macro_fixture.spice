@@ -29,4 +29,3 @@ xdut vdd 0 vctrl iref pd clk_out ready cinchclock
 * CLK_OUT load: the buffer, on its own supply, and its wire
 xclkload clk_load clk_out load 0 sg13g2_buf_8
 cclkload clk_load 0 50f
-

@@ -18,6 +18,16 @@ def window(time, marker, value):
     return float(time[inside[0]]), float(time[inside[-1]])
 
 
+def refuse_off_target(frequency: float, target: float, name: str) -> None:
+    """Raise when a window that a search marked runs more than TOLERANCE off its target."""
+    miss = frequency / target - 1
+    if abs(miss) > TOLERANCE:
+        raise MeasurementError(
+            f"the {name} window runs at {frequency * 1e-9:.4f} GHz, {miss:+.1%} off its target, "
+            f"more than {TOLERANCE:.0%}"
+        )
+
+
 def measure() -> dict:
     vdd = supply()
     table = record("wave.txt", required=["v(clk_out)", "v(window)", "v(xdut.sum)"])
@@ -35,12 +45,7 @@ def measure() -> dict:
         figures[f"f_{name}_ghz"] = frequency * 1e-9
 
         # Refuse a window that the search left off its target
-        miss = frequency / TARGETS[name] - 1
-        if abs(miss) > TOLERANCE:
-            raise MeasurementError(
-                f"the {name} window runs at {frequency * 1e-9:.4f} GHz, {miss:+.1%} off its target, "
-                f"more than {TOLERANCE:.0%}"
-            )
+        refuse_off_target(frequency, TARGETS[name], name)
         figures[f"duty_{name}_min_pct"] = float(cycles.min())
         figures[f"duty_{name}_max_pct"] = float(cycles.max())
 

@@ -1,9 +1,8 @@
 """Active supply current of the macro at 1.0 GHz, and the frequency pushing of a 5% VDD step."""
 
 from cinchclock.benches.common import main, record, supply
-from cinchclock.benches.duty import TOLERANCE, window
+from cinchclock.benches.duty import refuse_off_target, window
 from cinchclock.clock import clock_figures
-from cinchclock.errors import MeasurementError
 from cinchclock.waveform import window_average
 
 STEP = 0.05
@@ -21,12 +20,7 @@ def measure() -> dict:
     current = -window_average(time, table["i(vdd)"], first, last)
 
     # Refuse a window that the search left off 1.0 GHz
-    miss = clock.frequency / 1.0e9 - 1
-    if abs(miss) > TOLERANCE:
-        raise MeasurementError(
-            f"the 1.0 GHz window runs at {clock.frequency * 1e-9:.4f} GHz, {miss:+.1%} off its target, "
-            f"more than {TOLERANCE:.0%}"
-        )
+    refuse_off_target(clock.frequency, 1.0e9, "1.0 GHz")
 
     # Compare the frequency after the VDD step at the same VCTRL
     start, stop = window(time, table["v(window)"], 3)

@@ -142,7 +142,7 @@ At VCTRL = 0.3 V the start-up boost (60 uA into the PMOS diode for a few ns afte
 
 ## IREF kicked by the tails at release
 
-When PD falls, the parked tail devices of the Gm cells, the converter and the cascodes, all with their gates on IREF, take their gate charge from the IREF diode at once. In a lab wake run at typical IREF jumped from 0.557 to 0.66 V within 1 ns of release and relaxed over about 100 ns through the 20 uA diode, and the swing reference and the clamp followed it: the frequency at VCTRL = VDD drifted from 1.73 to 1.30 GHz by 190 ns. vtoi now makes a second bias, TAILB, from its own diode at 80 uA (eight IREF units through a 1:1 PMOS mirror), and the output path, the vtoi cascodes and the boost take their gates from TAILB; IREF then carries only the diode, the mirrors of the bias blocks and the core's Gm tails. In the lab wake run with TAILB the frequency at VDD is within 2% of 1.271 GHz about 75 ns after release.
+When PD falls, the parked tail devices of the Gm cells, the converter and the cascodes, all with their gates on IREF, take their gate charge from the IREF diode at once. In a lab wake run at typical IREF jumped from 0.557 to 0.66 V within 1 ns of release and relaxed over about 100 ns through the 20 uA diode, and the swing reference and the clamp followed it: the frequency at VCTRL = VDD drifted from 1.73 to 1.30 GHz by 190 ns. vtoi now makes a second bias, TAILB, from its own diode at 80 uA (eight IREF units through a 1:1 PMOS mirror), and the output path, the vtoi cascodes and the boost take their gates from TAILB; IREF then carries only its diode and the mirrors of vtoi and replica_bias; the core, including its Gm tails, takes TAILB. In the lab wake run with TAILB the frequency at VDD is within 2% of 1.271 GHz about 75 ns after release.
 
 ## Floating pair source in the duty loop
 
