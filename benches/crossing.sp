@@ -7,6 +7,10 @@ cinchclock crossing probe: the whole output path after release at VCTRL = VDD
 .include macro_fixture.spice
 
 .control
+* find the parked operating point by a 2 us transient from the sources, because
+* gmin and source stepping miss it at slow and in some mismatch samples
+optran 0 0 0 1n 2u 0
+
 save v(xdut.clk_int) v(xdut.a) v(xdut.b) v(xdut.sum) v(xdut.ref) v(xdut.vbn) v(xdut.vbp) v(xdut.rep)
 + v(xdut.xd.lp) v(xdut.xd.ln)
 stop when time > 2n

@@ -36,6 +36,10 @@ bring ring 0 v = v(xcore.p1) - v(xcore.n1)
 rring ring 0 1meg
 
 .control
+* find the parked operating point by a 2 us transient from the sources, because
+* gmin and source stepping miss it at slow and in some mismatch samples
+optran 0 0 0 1n 2u 0
+
 save v(vdd) v(ring) v(pd)
 
 * release PD and search a 1.0 GHz output, a third of it on the ring

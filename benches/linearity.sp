@@ -7,6 +7,10 @@ vwindow window 0 dc 0
 rwindow window 0 1meg
 
 .control
+* find the parked operating point by a 2 us transient from the sources, because
+* gmin and source stepping miss it at slow and in some mismatch samples
+optran 0 0 0 1n 2u 0
+
 save v(vctrl) v(vdd) v(window) v(xdut.clk_int)
 
 * release PD at the bottom of the sweep

@@ -8,6 +8,10 @@ vphase phase 0 dc {pd_phase}
 rphase phase 0 1meg
 
 .control
+* find the parked operating point by a 2 us transient from the sources, because
+* gmin and source stepping miss it at slow and in some mismatch samples
+optran 0 0 0 1n 2u 0
+
 save v(clk_out) v(ready) v(pd) v(vdd) v(phase) i(vdd) v(xdut.clk_int)
 
 * release PD with VCTRL at VDD

@@ -3,6 +3,10 @@ cinchclock wake-up testbench
 .include macro_fixture.spice
 
 .control
+* find the parked operating point by a 2 us transient from the sources, because
+* gmin and source stepping miss it at slow and in some mismatch samples
+optran 0 0 0 1n 2u 0
+
 save v(clk_out) v(ready) v(vctrl) v(pd) v(vdd) v(xdut.clk_int) v(xdut.xcore.p1) v(xdut.xcore.n1)
 
 * first wake at the bottom of the range

@@ -10,10 +10,10 @@ T {rise and fall balanced} 430 100 0 0 0.25 0.25 {}
 T {drives the first filter} 430 440 0 0 0.25 0.25 {}
 T {same gate drives the second filter} 430 780 0 0 0.25 0.25 {}
 T {filters, 10 kOhm and 0.9 pF} 420 850 0 0 0.4 0.4 {}
-T {error pair: a low clk average pulls a below b, which widens the high phase; 5 uA tail limits the offset to 15 mV} 420 1190 0 0 0.4 0.4 {}
+T {error pair: a low clk average pulls a below b, which widens the high phase; 20 uA tail gives up to 60 mV of offset} 420 1190 0 0 0.4 0.4 {}
 T {long, for a small offset} 430 1460 0 0 0.25 0.25 {}
 T {park switch} 1090 1460 0 0 0.25 0.25 {}
-T {quarter of a 10 uA IREF unit, 5 uA, so the offset stays under the decision signal} 1420 1460 0 0 0.25 0.25 {}
+T {20 uA from TAILB, so the loop covers the converter's offset in slow mismatch samples} 1420 1460 0 0 0.25 0.25 {}
 N 500 0 540 0 {lab=clk}
 N 580 -70 580 -30 {lab=vdd}
 N 580 30 580 70 {lab=m1}
@@ -320,7 +320,7 @@ C {lab_pin.sym} 1240 1430 0 1 {name=l67 sig_type=std_logic lab=td}
 C {lab_pin.sym} 1330 1360 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1550 1360 0 0 {name=Mt
 l=4u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -18,7 +18,7 @@ T {Clamp and control pair} 420 510 0 0 0.4 0.4 {}
 T {16 fingers, as the reference: 20 uA limit, 80 uA at the output, under what the loads carry at slow} 430 780 0 0 0.25 0.25 {}
 T {no reservoir here: a cap on this node fed current above the clamp after every step up of VCTRL} 760 780 0 0 0.25 0.25 {}
 T {park switch, opens the VCTRL branch} 1090 780 0 0 0.25 0.25 {}
-T {upper half of the VCTRL pair, wide so the lower half sets the current} 1420 780 0 0 0.25 0.25 {}
+T {upper half of the VCTRL pair, wide so the lower half sets the current; 0.5u long because its gate charge kicks the stack low on a VCTRL step} 1420 780 0 0 0.25 0.25 {}
 T {lower half, sets gain and the low end at fast} 1750 780 0 0 0.25 0.25 {}
 T {Sense mirror, cascode gates on TAILB so their charge at release stays off IREF} 420 850 0 0 0.4 0.4 {}
 T {input cascode, matches the output drain voltage} 430 1120 0 0 0.25 0.25 {}
@@ -255,9 +255,9 @@ C {lab_pin.sym} 1240 610 0 1 {name=l36 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1240 750 0 1 {name=l37 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 1330 680 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1550 680 0 0 {name=Mctop
-l=1u
-w=24u
-ng=6
+l=0.5u
+w=12u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -75,6 +75,20 @@ The figures below come from this revision's `signoff sim` runs of each bench at 
 | Supply ramp: clk_int cycles from release to READY | at least 264 (own row) | 268 | supply_ramp, typical |
 | Period jitter at 1.0 GHz (stretch) | at most 2 ps | 2.91 ps, the ring only | jitter, typical |
 
+The latest commit changes three things after the runs of that table: the duty loop's tail is 20 uA instead of 5 uA, the upper VCTRL device of vtoi is 12u/0.5u instead of 24u/1u, and every macro bench takes ngspice's transient operating point (design notes). Runs of those circuits through `signoff sim`, extracted core:
+
+| Run | Result |
+|---|---|
+| startup at slow, 30 samples (operating point by the fallback setting `optran 1 1 1`) | every sample settles, 1.105 to 1.240 GHz |
+| span at typical, -40 C (before the duty-loop and vtoi changes) | 0.216 GHz at 0.3 V, 1.347 GHz at VDD |
+| duty at typical | 49.4 to 50.2% |
+| duty at fast | the 1.0 GHz window runs at 1.0203 GHz, 2.0% off, refused |
+| duty at slow (fallback setting) | operating point lost, no figure |
+| duty_loop_step at typical | 7.36% overshoot |
+| bias_vtoi at slow | I_cont 71.8 uA at VDD - 0.1 V and 79.1 uA at VDD, lower VCTRL device 81 mV into triode |
+
+The other rows of the table, and CI, were not rerun on these circuits.
+
 The block bench `bias_vtoi` at slow (`signoff sim signoff/cinchclock.toml bias_vtoi --corner slow`, this revision) gives I_cont of 75.5 uA at VCTRL = VDD - 0.1 V and 79.1 uA at VDD, with the lower VCTRL device 53 mV into triode at VDD - 0.1 V, and 20.9% per volt of supply pushing on I_cont alone; at typical I_cont is 7.26 uA at VCTRL = 0.3 V and 86.5 uA at VDD. `bias_swing` at typical gives a swing reference of 246.3 to 255.0 mV over -40 to 85 C.
 
 The four transistor crossings (slow at 85 C, fast at -40 C, fast at 1.08 V at both temperatures) were rerun in this revision with the crossing probe through `signoff sim` and are tabled in the Crossings document: every case clocks at VCTRL = VDD, from 1.064 to 1.536 GHz on clk_int 200 ns after release, with the decision signal a - b at 98 to 186 mV peak to peak. The typical crossings with wcs and bcs passives were not rerun.

@@ -161,17 +161,38 @@ In this revision the start-up row at slow (signoff sim, 30 samples, extracted co
 
 So ngspice's gmin and source stepping fail to reach an operating point that the circuit has. A nodeset of the parked nets in the bench fixture was tried on the whole row: 9 of 30 samples still failed (3, 4, 6, 12, 16, 19, 22, 25, 27), a different set, so it was not kept. With the circuit as committed and no nodeset, the row loses samples 4, 12, 16, 19, 20, 25 and 30 (signoff sim at slow, 30 samples). The leakage-held nodes above are still undefined in PD; parking them means park devices inside the Gm cells and the combiner of the drawn core, which this revision did not draw. Both stay in the pending list.
 
+Every bench that runs the whole macro first asked ngspice for its transient operating point once gmin and source stepping had failed (`optran 1 1 1 1n 2u 0`): the sources are applied with PD high and a 2 us transient in 1 ns steps settles the parked circuit, which is the state that the macro reaches on power-up. With ngspice's default for that fallback (100 ns steps over 10 us) sample 4 still ended with 'timestep too small'; with 1 ns steps over 1 or 2 us it converged and settled at 1.190 GHz. In lab runs of the seven samples that the start-up row had lost (4, 12, 16, 19, 20, 25, 30, the previous revision's decks with only that line added), samples 4, 12, 19, 20, 25 and 30 settle at 1.108 to 1.221 GHz. Sample 16 found its operating point by gmin stepping in that run and then lost its clock, as in the note below. The span run at typical and -40 C, which had lost its operating point in CI, gives 0.216 and 1.347 GHz with the fallback (signoff sim span at typical, -40 C). The start-up row at slow then settled in all 30 samples, at 1.105 to 1.240 GHz (signoff sim startup at slow, 30 samples, with the duty-loop and vtoi changes of the next notes). With the duty loop's larger tail, though, the duty run at slow nominal failed: gmin and source stepping failed, the transient operating point converged, and ngspice then repeated the whole sequence until the run stopped with 'Too many iterations without convergence' and no data (signoff sim duty at slow, this revision). In lab runs of that deck to 10 ns, the same fallback repeated its transient operating point without end, while skipping gmin and source stepping (`optran 0 0 0 1n 2u 0`) found the operating point and ran; with the old 5 uA duty-loop tail, gmin stepping alone converged. The benches now skip gmin and source stepping and always take the transient operating point. The 30-sample start-up figures above were made with the earlier setting and were not rerun with this one. The leakage-held nodes listed above are still undefined in PD.
+
 ## CLK_OUT drops cycles in some slow mismatch samples
 
-In the start-up run at slow with the circuit as committed (signoff sim, 30 samples, extracted core), 7 samples lose their operating point (previous note), 19 settle at 1.126 to 1.241 GHz, and samples 5, 11, 26 and 27 read 0.765, 0.799, 0.802 and 0.584 GHz. In the run before the OTA mirror change (same samples, 0.773, 0.780 and 0.485 GHz in samples 5, 11 and 26), reading sample 26's record: the ring runs at 1.22 GHz times three throughout, clk_int follows it at 1.23 GHz from 30 to 50 ns after release and then drops to 0.81 to 0.84 GHz; sample 5 drops from 40 ns on. The converter loses crossings once the duty loop has moved its offset, at the top frequency at slow, where the decision signal is smallest. This is the output-path rule on the decision signal (pending list, output_path_rules), seen here as a lost clock in mismatch samples; it is not fixed.
+In the start-up run at slow with the circuit as committed (signoff sim, 30 samples, extracted core), 7 samples lose their operating point (previous note), 19 settle at 1.126 to 1.241 GHz, and samples 5, 11, 26 and 27 read 0.765, 0.799, 0.802 and 0.584 GHz. In the run before the OTA mirror change (same samples, 0.773, 0.780 and 0.485 GHz in samples 5, 11 and 26), reading sample 26's record: the ring runs at 1.22 GHz times three throughout, clk_int follows it at 1.23 GHz from 30 to 50 ns after release and then drops to 0.81 to 0.84 GHz; sample 5 drops from 40 ns on. The converter loses crossings once the duty loop has moved its offset, at the top frequency at slow, where the decision signal is smallest. This is the output-path rule on the decision signal (pending list, output_path_rules), seen here as a lost clock in mismatch samples.
+
+Probing sample 16 (lab run with the transient operating point above, previous revision) showed that the decision signal was not the limit. a - b stays at 260 mV peak to peak and the first converter stage's outputs at 165 mV, while clk_int's duty falls from 40 ns on until it stops at 72 ns. The duty loop's filters had run to their ends (lp - ln at -1.07 V): its 5 uA tail gives at most about 15 mV of offset on the 3 kOhm loads, less than the converter's own offset in that sample, and TAILB's settling over the first 80 ns (0.62 to 0.57 V) lowers the converter's current further. With the tail at 20 uA (4u/4u), samples 5, 11, 16, 26 and 27 settle at 1.148, 1.181, 1.187, 1.203 and 1.204 GHz, and lp - ln stays near -0.19 V in sample 16 (lab runs of those decks). The loop's step bench at typical reads 7.36% overshoot, against 20% allowed (signoff sim duty_loop_step, this revision).
 
 ## Three output phases with a systematic skew
 
-CLK_OUT's cycles come in turn from the three Gm cells, so a skew between their paths repeats every three cycles. At VCTRL = VDD the cycle frequencies at the end of the wake record group into three phases with means of 1.308, 1.291 and 1.328 GHz at typical (plus or minus 1.4%), 1.172, 1.181 and 1.177 GHz at slow, and at fast every third cycle runs at 1.44 to 1.48 GHz against 1.56 to 1.59 GHz for the other two (wake bench, signoff sim at each corner, this revision). At fast the wake script therefore finds no cycle from which every later one is within 2% of the settled 1.533 GHz, and gives no figure, although the frequency averaged over each ring period is within 2% about 50 ns after release. The skew comes from the drawn core or the Gm paths; it was not traced in this revision, and wake_settle at fast stays in the pending list.
+CLK_OUT's cycles come in turn from the three Gm cells, so a skew between their paths repeats every three cycles. At VCTRL = VDD the cycle frequencies at the end of the wake record group into three phases with means of 1.308, 1.291 and 1.328 GHz at typical (plus or minus 1.4%), 1.172, 1.181 and 1.177 GHz at slow, and at fast every third cycle runs at 1.44 to 1.48 GHz against 1.56 to 1.59 GHz for the other two (wake bench, signoff sim at each corner, this revision). At fast the wake script therefore finds no cycle from which every later one is within 2% of the settled 1.533 GHz, and gives no figure, although the frequency averaged over each ring period is within 2% about 50 ns after release. The skew comes from the drawn core. In lab runs at fast, nominal, VCTRL = VDD (start-up deck, 120 ns, last 40 ns):
+
+| Core | Phase means (GHz) |
+|---|---|
+| schematic | 1.902, 1.901, 1.901 |
+| extracted | 1.470, 1.569, 1.585 |
+| extracted, with lab capacitors that bring every Gm tail node td to 50.3 fF | 1.528, 1.532, 1.559 |
+| extracted, with 2.27 fF on p6p to balance the crossed link | 1.446, 1.589, 1.584 |
+
+The extraction gives the six Gm tail nodes (td, between the park switch and the shared tail array) 21.5, 26.4, 32.3, 44.1, 50.3 and 30.8 fF of wiring, because each runs a different length to the common-centroid array. Through the park switch that capacitance takes part of the tail's current at twice the output frequency, so each Gm cell's output edge moves by a different amount. Equal td wiring, or matched capacitors on the shorter runs, is the fix; it needs a change of the layout that this revision did not make, and wake_edge and wake_settle at fast stay in the pending list. Note that the crossed link (p6n 16.2 fF against 14.1 fF on the other ring nodes) partly offsets the td skew.
 
 ## Ring stops after a VCTRL step at fast
 
-In the duty bench at fast (signoff sim, this revision) every step of the search stops the ring for about 10 ns, after steps down and after steps up: the first step from 1.32 to 0.736 V takes the differential sum signal from 54 mV to 3 mV peak to peak, and the 1.0 GHz search ends with no period at VCTRL = 1.000 V; the 0.5 GHz search ends at its 0.2 V stop. A lab step run at fast (VCTRL from VDD to 0.736 V at 100 ns, extracted core) shows VBN falling to 0.44 V for about 10 ns against 0.572 V settled, DSUM rising to 0.862 V against 0.722 V, and the replica loop driving VBP to 0.636 V against 0.475 V; the ring's differential swing falls from 274 mV to under 10 mV from 108 to 118 ns and is back by 125 ns. The VCTRL device's gate charge kicks the sense diode down when VCTRL falls, which accounts for part of the dip. Attempt 1: a 20 kOhm rhigh in series with the control pair's gates (a pole near 6 ns) took the dip of VBN to 0.481 V, but the ring still stopped from 110 to 117 ns (lab run), so it was not kept. Why I_cont dips below its final value by more than the step asks is not explained yet; the duty rows at fast stay in the pending list.
+In the duty bench at fast (signoff sim, this revision) every step of the search stops the ring for about 10 ns, after steps down and after steps up: the first step from 1.32 to 0.736 V takes the differential sum signal from 54 mV to 3 mV peak to peak, and the 1.0 GHz search ends with no period at VCTRL = 1.000 V; the 0.5 GHz search ends at its 0.2 V stop. A lab step run at fast (VCTRL from VDD to 0.736 V at 100 ns, extracted core) shows VBN falling to 0.44 V for about 10 ns against 0.572 V settled, DSUM rising to 0.862 V against 0.722 V, and the replica loop driving VBP to 0.636 V against 0.475 V; the ring's differential swing falls from 274 mV to under 10 mV from 108 to 118 ns and is back by 125 ns. The VCTRL device's gate charge kicks the sense diode down when VCTRL falls, which accounts for part of the dip. Attempt 1: a 20 kOhm rhigh in series with the control pair's gates (a pole near 6 ns) took the dip of VBN to 0.481 V, but the ring still stopped from 110 to 117 ns (lab run), so it was not kept. Probing the control stack in the same lab run explains the dip. At VCTRL = VDD the clamp limits the current and holds the clamp node a at 0.55 V, with a2 and m at 0.34 V. When VCTRL falls, the gate charge of the upper control device (24u/1u) pulls a2 and m down to 0.13 V, so the lower device leaves saturation and the sense node ns falls from 0.280 to 0.148 V, far below its final 0.265 V. The stack then recovers only as fast as the clamp's current recharges those nodes, about 25 ns, and VBN and the ring follow it.
+
+| Attempt | Change | Result (lab step run at fast unless noted) |
+|---|---|---|
+| 1 | 20 kOhm rhigh in series with the control gates | VBN dips to 0.481 V; the ring still stops from 110 to 117 ns; not kept |
+| 2 | park switch Mcsw between a and a2 removed | a sits at 0.34 V in clamp and recovers as slowly; ring stops from 106 to 121 ns; not kept |
+| 3, kept | upper control device 12u/0.5u in 3 fingers (same W/L, a quarter of the gate area) | ns dips to 0.208 V, VBN to 0.511 V, VBP peaks at 0.538 V against 0.636 V; the ring's swing is under 20 mV from 107 to 113 ns and recovers by 116 ns |
+
+With attempt 3 the duty search at fast gets a period at every step, but its 1.0 GHz window ends at 1.0203 GHz, 2.0% off, so the script refuses it (signoff sim duty at fast, this revision); the duty rows at fast stay in the pending list with that figure. The shorter upper device has a larger gate-source voltage at slow: the lower device's headroom at VCTRL = VDD - 0.1 V falls from -53 to -81 mV and I_cont there from 75.5 to 71.8 uA, against 79.1 uA at VDD (bias_vtoi at slow, this revision), which worsens FC-6.
 
 ## Duty search blind under 0.25 GHz
 
