@@ -84,6 +84,12 @@ The latest commit changes three things after the runs of that table: the duty lo
 | duty at typical | 49.4 to 50.2% |
 | duty at fast | the 1.0 GHz window runs at 1.0203 GHz, 2.0% off, refused |
 | duty at slow (fallback setting) | operating point lost, no figure |
+| duty at slow (transient operating point, as committed) | 48.6 to 50.3% at 1.002 and 0.501 GHz |
+| span at slow, as committed | 1.176 and 0.174 GHz at -40 C, 1.063 and 0.191 GHz at 85 C |
+| span at fast, as committed | 1.536 and 0.279 GHz at -40 C, 1.531 and 0.384 GHz at 85 C |
+| wake at slow, as committed | 11.9 and 12.1 ns to the first edge, 95.3 and 44.0 ns to settle |
+| wake at fast, as committed | no figure, the three-phase skew of the drawn core |
+| pd at slow, as committed | 0.125 uA, last pulse whole, no runts |
 | duty_loop_step at typical | 7.36% overshoot |
 | bias_vtoi at slow | I_cont 71.8 uA at VDD - 0.1 V and 79.1 uA at VDD, lower VCTRL device 81 mV into triode |
 

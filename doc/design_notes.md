@@ -161,7 +161,7 @@ In this revision the start-up row at slow (signoff sim, 30 samples, extracted co
 
 So ngspice's gmin and source stepping fail to reach an operating point that the circuit has. A nodeset of the parked nets in the bench fixture was tried on the whole row: 9 of 30 samples still failed (3, 4, 6, 12, 16, 19, 22, 25, 27), a different set, so it was not kept. With the circuit as committed and no nodeset, the row loses samples 4, 12, 16, 19, 20, 25 and 30 (signoff sim at slow, 30 samples). The leakage-held nodes above are still undefined in PD; parking them means park devices inside the Gm cells and the combiner of the drawn core, which this revision did not draw. Both stay in the pending list.
 
-Every bench that runs the whole macro first asked ngspice for its transient operating point once gmin and source stepping had failed (`optran 1 1 1 1n 2u 0`): the sources are applied with PD high and a 2 us transient in 1 ns steps settles the parked circuit, which is the state that the macro reaches on power-up. With ngspice's default for that fallback (100 ns steps over 10 us) sample 4 still ended with 'timestep too small'; with 1 ns steps over 1 or 2 us it converged and settled at 1.190 GHz. In lab runs of the seven samples that the start-up row had lost (4, 12, 16, 19, 20, 25, 30, the previous revision's decks with only that line added), samples 4, 12, 19, 20, 25 and 30 settle at 1.108 to 1.221 GHz. Sample 16 found its operating point by gmin stepping in that run and then lost its clock, as in the note below. The span run at typical and -40 C, which had lost its operating point in CI, gives 0.216 and 1.347 GHz with the fallback (signoff sim span at typical, -40 C). The start-up row at slow then settled in all 30 samples, at 1.105 to 1.240 GHz (signoff sim startup at slow, 30 samples, with the duty-loop and vtoi changes of the next notes). With the duty loop's larger tail, though, the duty run at slow nominal failed: gmin and source stepping failed, the transient operating point converged, and ngspice then repeated the whole sequence until the run stopped with 'Too many iterations without convergence' and no data (signoff sim duty at slow, this revision). In lab runs of that deck to 10 ns, the same fallback repeated its transient operating point without end, while skipping gmin and source stepping (`optran 0 0 0 1n 2u 0`) found the operating point and ran; with the old 5 uA duty-loop tail, gmin stepping alone converged. The benches now skip gmin and source stepping and always take the transient operating point. The 30-sample start-up figures above were made with the earlier setting and were not rerun with this one. The leakage-held nodes listed above are still undefined in PD.
+Every bench that runs the whole macro first asked ngspice for its transient operating point once gmin and source stepping had failed (`optran 1 1 1 1n 2u 0`): the sources are applied with PD high and a 2 us transient in 1 ns steps settles the parked circuit, which is the state that the macro reaches on power-up. With ngspice's default for that fallback (100 ns steps over 10 us) sample 4 still ended with 'timestep too small'; with 1 ns steps over 1 or 2 us it converged and settled at 1.190 GHz. In lab runs of the seven samples that the start-up row had lost (4, 12, 16, 19, 20, 25, 30, the previous revision's decks with only that line added), samples 4, 12, 19, 20, 25 and 30 settle at 1.108 to 1.221 GHz. Sample 16 found its operating point by gmin stepping in that run and then lost its clock, as in the note below. The span run at typical and -40 C, which had lost its operating point in CI, gives 0.216 and 1.347 GHz with the fallback (signoff sim span at typical, -40 C). The start-up row at slow then settled in all 30 samples, at 1.105 to 1.240 GHz (signoff sim startup at slow, 30 samples, with the duty-loop and vtoi changes of the next notes). With the duty loop's larger tail, though, the duty run at slow nominal failed: gmin and source stepping failed, the transient operating point converged, and ngspice then repeated the whole sequence until the run stopped with 'Too many iterations without convergence' and no data (signoff sim duty at slow, this revision). In lab runs of that deck to 10 ns, the same fallback repeated its transient operating point without end, while skipping gmin and source stepping (`optran 0 0 0 1n 2u 0`) found the operating point and ran; with the old 5 uA duty-loop tail, gmin stepping alone converged. The benches now skip gmin and source stepping and always take the transient operating point. With that setting the duty run at slow reads 48.6 to 50.3% again, and span, wake and pd at slow and span at fast give their figures (signoff sim, this revision). The 30-sample start-up figures above were made with the earlier setting and were not rerun with this one. The leakage-held nodes listed above are still undefined in PD.
 
 ## CLK_OUT drops cycles in some slow mismatch samples
 
