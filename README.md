@@ -91,6 +91,7 @@ The latest commit changes three things after the runs of that table: the duty lo
 | wake at fast, as committed | no figure, the three-phase skew of the drawn core |
 | pd at slow, as committed | 0.125 uA, last pulse whole, no runts |
 | function at slow, as committed | 2.9996 at VCTRL = VDD, 3.0013 at 0.3 V |
+| function at fast, as committed | 3.0032 at VCTRL = VDD, 3.0006 at 0.3 V |
 | duty_loop_step at typical | 7.36% overshoot |
 | bias_vtoi at slow | I_cont 71.8 uA at VDD - 0.1 V and 79.1 uA at VDD, lower VCTRL device 81 mV into triode |
 
