@@ -33,10 +33,6 @@ vinject inject 0 dc 0 ac 1
 
 .control
 set num_threads=1
-* find the parked operating point by a 2 us transient from the sources, because
-* gmin and source stepping miss it at slow and in some mismatch samples
-optran 0 0 0 1n 2u 0
-
 op
 
 * inject at VCTRL = 0
