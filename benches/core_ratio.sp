@@ -35,9 +35,11 @@ xwa a 0 cparasitic c=3f
 xwb b 0 cparasitic c=3f
 
 .control
+* The ratio is read from 24 crossings over eight ring periods; the 20 ps step resolves it to
+* about 0.05%.
 set num_threads=1
 save v(sum) v(ref) v(xcore.p1) v(xcore.n1)
-tran 5p 70n
+tran 20p 70n
 
 * eight ring periods from 40 ns and the first 24 rises of sum over ref after their start
 * The frequency still creeps up after the wake, so the ratio corrects the 24 rises by the

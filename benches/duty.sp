@@ -7,39 +7,43 @@ vwindow window 0 dc 0
 rwindow window 0 1meg
 
 .control
-* find the parked operating point by a 2 us transient from the sources, because
-* gmin and source stepping miss it at slow and in some mismatch samples
-optran 0 0 0 1n 2u 0
+* The 1.0 GHz search runs on clk_int from 100 ns after release, while the sequencer counts
+* towards READY, and its CLK_OUT window follows READY; the 0.5 GHz search and its window follow,
+* so that the duty loop has settled near 0.5 GHz before it is read. Each search step
+* settles 18 ns and reads three cycles (one ring period, so the three output phases weigh
+* equally); a search stops within 0.4% and the script refuses a window more than 1% off. The
+* solver tolerance resolves the frequency to about 0.5% and the duty cycle to about 0.3 point
+* (design notes).
 
-save v(clk_out) v(ready) v(vctrl) v(vdd) v(window) v(xdut.clk_int) v(xdut.sum) v(xdut.ref)
+* operating point by Newton, falling back to a 1 us transient from the sources
+optran 1 1 1 1n 1u 0
 
-* release PD with VCTRL at VDD and wait for READY
+save v(clk_out) v(ready) v(vdd) v(window) v(xdut.clk_int) v(xdut.sum)
+
+* release PD with VCTRL at VDD
 stop when time > 2n
-tran 20p 1500n
+tran 20p 1000n
 let supply = v(vdd)[length(time) - 1]
 let half = supply / 2
 alter vpd dc = 0
-delete all
-stop when v(ready) > $&half
-resume
 
-* frequency at VDD
-let mark = time[length(time) - 1] + 20n
+* frequency at VDD, 100 ns after release, once the bias and the duty loop have settled
+let mark = 102n
 delete all
 stop when time > $&mark
 resume
 let start = mark - 8n
 let period = 0
-meas tran period trig v(xdut.clk_int) val=$&half rise=1 td=$&start targ v(xdut.clk_int) val=$&half rise=5 td=$&start
+meas tran period trig v(xdut.clk_int) val=$&half rise=1 td=$&start targ v(xdut.clk_int) val=$&half rise=4 td=$&start
 if period <= 0
   echo "search: clk_int gave no period at VCTRL = VDD"
   let period = 1
 end
 let previous_v = supply
-let previous_f = 4 / period
-let guess = 0.55 * supply
+let previous_f = 3 / period
+let guess = 0.65 * supply
 
-* search each target by the secant method on clk_int, then mark a window
+* search each target by the secant method on clk_int
 let index = 0
 while index < 2
   let target = 1.0e9 / (index + 1)
@@ -82,6 +86,14 @@ while index < 2
     let previous_v = present_v
     let previous_f = present_f
     let present_v = next_v
+
+    * limit each step to 0.15 V, because the curve is flat near the clamp at fast
+    if present_v < previous_v - 0.15
+      let present_v = previous_v - 0.15
+    end
+    if present_v > previous_v + 0.15
+      let present_v = previous_v + 0.15
+    end
     if present_v < 0.2
       let present_v = 0.2
     end
@@ -90,27 +102,49 @@ while index < 2
     end
     let step = step + 1
   end
+  alter vctrl dc = $&present_v
+  if step > 7
+    let mark = mark + 30n
+    delete all
+    stop when time > $&mark
+    resume
+  end
   if index eq 0
     let vctrl_1ghz_v = present_v
-    print vctrl_1ghz_v
+
+    * wait for READY, then mark the 1.0 GHz window from 5 ns after it, once GATE has opened
+    delete all
+    stop when v(ready) > $&half
+    resume
+    let mark = time[length(time) - 1] + 5n
+    delete all
+    stop when time > $&mark
+    resume
+    alter vwindow dc = 1
+    let mark = mark + 14n
+    delete all
+    stop when time > $&mark
+    resume
+    alter vwindow dc = 0
+    let guess = present_v - 0.19
   else
     let vctrl_500mhz_v = present_v
-    print vctrl_500mhz_v
+
+    * mark the 0.5 GHz window
+    alter vwindow dc = 2
+    let mark = mark + 24n
+    delete all
+    stop when time > $&mark
+    resume
+    alter vwindow dc = 0
   end
-  let marker = index + 1
-  alter vwindow dc = $&marker
-  let mark = mark + 24n
-  delete all
-  stop when time > $&mark
-  resume
-  alter vwindow dc = 0
-  let guess = present_v - 0.08
   let index = index + 1
 end
+print vctrl_1ghz_v vctrl_500mhz_v
 
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(clk_out) v(ready) v(vctrl) v(window) v(xdut.clk_int) v(xdut.sum) v(xdut.ref)
+wrdata wave.txt v(clk_out) v(window) v(xdut.sum)
 .endc
 
 .end

@@ -10,7 +10,7 @@ iref bench iref 20u
 * a real reference has a finite output resistance, 10 MOhm here
 riref bench iref 10meg
 cref iref 0 1p
-vctrl ctrl_source 0 dc 0.75
+vctrl ctrl_source 0 dc {vdd}
 rctrl ctrl_source vctrl 1k
 cctrl vctrl 0 1p
 vpd pd_source 0 dc {vdd}
@@ -36,13 +36,15 @@ bring ring 0 v = v(xcore.p1) - v(xcore.n1)
 rring ring 0 1meg
 
 .control
-* find the parked operating point by a 2 us transient from the sources, because
-* gmin and source stepping miss it at slow and in some mismatch samples
-optran 0 0 0 1n 2u 0
+* The search reads one ring period 18 ns after each step, which resolves the ring frequency
+* to about 0.1%, and stops within 0.5% of a third of 1.0 GHz.
+
+* operating point by Newton, falling back to a 1 us transient from the sources
+optran 1 1 1 1n 1u 0
 
 save v(vdd) v(ring) v(pd)
 
-* release PD and search a 1.0 GHz output, a third of it on the ring
+* release PD at VDD, where the ring starts soonest at every corner
 stop when time > 2n
 tran 20p 400n
 let supply = v(vdd)[length(time) - 1]
@@ -51,12 +53,19 @@ let mark = 42n
 delete all
 stop when time > $&mark
 resume
-let target = 1.0e9 / 3
 let start = mark - 12n
+let period = 0
 meas tran period trig v(ring) val=0 rise=1 td=$&start targ v(ring) val=0 rise=3 td=$&start
-let previous_v = 0.75
+if period <= 0
+  echo "search: the ring gave no period at VCTRL = VDD"
+  let period = 1
+end
+let previous_v = supply
 let previous_f = 2 / period
-let present_v = 0.85
+
+* search a 1.0 GHz output, a third of it on the ring, by the secant method
+let target = 1.0e9 / 3
+let present_v = 0.72 * supply
 let step = 0
 while step < 8
   alter vctrl dc = $&present_v
@@ -65,15 +74,50 @@ while step < 8
   stop when time > $&mark
   resume
   let start = mark - 12n
+  let period = 0
   meas tran period trig v(ring) val=0 rise=1 td=$&start targ v(ring) val=0 rise=3 td=$&start
+  if period <= 0
+    * under two ring periods in 12 ns (a step that landed near the floor): run 12 ns more and
+    * take one period in the last 24 ns
+    let mark = mark + 12n
+    delete all
+    stop when time > $&mark
+    resume
+    let start = mark - 24n
+    let period = 0
+    meas tran period trig v(ring) val=0 rise=1 td=$&start targ v(ring) val=0 rise=2 td=$&start
+    let period = 2 * period
+  end
+  if period <= 0
+    echo "search: the ring gave no period at VCTRL = $&present_v V"
+    break
+  end
   let present_f = 2 / period
   if abs(present_f / target - 1) < 0.005
+    break
+  end
+  if present_f = previous_f
+    echo "search: no frequency change between two steps"
     break
   end
   let next_v = present_v + (target - present_f) * (present_v - previous_v) / (present_f - previous_f)
   let previous_v = present_v
   let previous_f = present_f
   let present_v = next_v
+
+  * limit each step to 0.15 V, because the curve is flat near the clamp at fast
+  if present_v < previous_v - 0.15
+    let present_v = previous_v - 0.15
+  end
+  if present_v > previous_v + 0.15
+    let present_v = previous_v + 0.15
+  end
+  if present_v < 0.2
+    let present_v = 0.2
+  end
+  if present_v > supply
+    let present_v = supply
+  end
   let step = step + 1
 end
 let vctrl_1ghz_v = present_v

@@ -7,9 +7,12 @@ vwindow window 0 dc 0
 rwindow window 0 1meg
 
 .control
-* find the parked operating point by a 2 us transient from the sources, because
-* gmin and source stepping miss it at slow and in some mismatch samples
-optran 0 0 0 1n 2u 0
+* Each 15 mV point settles 12 ns and is read over the last 8 ns of its 20 ns window. The sweep
+* runs on clk_int, so it needs no READY, and it stops once the clock passes the top of the
+* span, above the band that the fit uses.
+
+* operating point by Newton, falling back to a 1 us transient from the sources
+optran 1 1 1 1n 1u 0
 
 save v(vctrl) v(vdd) v(window) v(xdut.clk_int)
 
@@ -25,11 +28,11 @@ delete all
 stop when time > $&mark
 resume
 
-* step VCTRL up until the clock passes 1.1 GHz
+* step VCTRL up until the clock passes 1.0 GHz
 let level = 0.55
 let point = 1
 let frequency = 0
-while frequency < 1.1e9
+while frequency < 1.0e9
   alter vwindow dc = $&point
   let mark = mark + 20n
   delete all

@@ -8,15 +8,17 @@ vphase phase 0 dc {pd_phase}
 rphase phase 0 1meg
 
 .control
-* find the parked operating point by a 2 us transient from the sources, because
-* gmin and source stepping miss it at slow and in some mismatch samples
-optran 0 0 0 1n 2u 0
+* PD is timed from eight clk_int cycles read in the 12 ns before the launch, and the supply is
+* read 110 to 130 ns after PD rises, once the park has settled.
+
+* operating point by Newton, falling back to a 1 us transient from the sources
+optran 1 1 1 1n 1u 0
 
 save v(clk_out) v(ready) v(pd) v(vdd) v(phase) i(vdd) v(xdut.clk_int)
 
 * release PD with VCTRL at VDD
 stop when time > 2n
-tran 20p 1200n
+tran 20p 800n
 let supply = v(vdd)[length(time) - 1]
 let half = supply / 2
 let fraction = v(phase)[0]
@@ -26,7 +28,7 @@ delete all
 * run on past READY, then time the PD edge from the clock
 stop when v(ready) > $&half
 resume
-let mark = time[length(time) - 1] + 30n
+let mark = time[length(time) - 1] + 22n
 delete all
 stop when time > $&mark
 resume
@@ -49,7 +51,7 @@ resume
 
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(clk_out) v(ready) v(pd) i(vdd) v(xdut.clk_int)
+wrdata wave.txt v(clk_out) v(ready) v(pd) i(vdd)
 .endc
 
 .end

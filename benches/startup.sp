@@ -3,15 +3,17 @@ cinchclock start-up testbench
 .include macro_fixture.spice
 
 .control
-* find the parked operating point by a 2 us transient from the sources, because
-* gmin and source stepping miss it at slow and in some mismatch samples
-optran 0 0 0 1n 2u 0
+* The settled frequency is read from 60 ns after release over at least twelve clk_int cycles,
+* whole ring periods, to 74 ns. The solver tolerance resolves it to about 0.5% (design notes).
 
-save v(pd) v(vdd) v(xdut.clk_int) v(xdut.xcore.p1) v(xdut.xcore.n1)
+* operating point by a 1 us transient from the sources, which every slow sample finds
+optran 0 0 0 1n 1u 0
+
+save v(pd) v(xdut.clk_int) v(xdut.xcore.p1) v(xdut.xcore.n1)
 
 * release PD with VCTRL at VDD
 stop when time > 2n
-tran 20p 92n
+tran 20p 76n
 alter vpd dc = 0
 delete all
 resume

@@ -7,39 +7,40 @@ vwindow window 0 dc 0
 rwindow window 0 1meg
 
 .control
-* find the parked operating point by a 2 us transient from the sources, because
-* gmin and source stepping miss it at slow and in some mismatch samples
-optran 0 0 0 1n 2u 0
+* The search runs on clk_int from 100 ns after release, while the sequencer counts towards READY,
+* as in the duty bench. The supply current is averaged over whole ring periods of CLK_OUT in a
+* 16 ns window from 5 ns after READY, and the frequency after the VDD step is read after 40 ns,
+* over a 14 ns window.
 
-save v(clk_out) v(ready) v(vctrl) v(vdd) v(window) v(xdut.clk_int) i(vdd)
+* operating point by Newton, falling back to a 1 us transient from the sources
+optran 1 1 1 1n 1u 0
 
-* release PD with VCTRL at VDD and wait for READY
+save v(clk_out) v(ready) v(vdd) v(window) v(xdut.clk_int) i(vdd)
+
+* release PD with VCTRL at VDD
 stop when time > 2n
-tran 20p 1500n
+tran 20p 1000n
 let supply = v(vdd)[length(time) - 1]
 let half = supply / 2
 alter vpd dc = 0
-delete all
-stop when v(ready) > $&half
-resume
 
-* frequency at VDD
-let mark = time[length(time) - 1] + 20n
+* frequency at VDD, 100 ns after release, once the bias and the duty loop have settled
+let mark = 102n
 delete all
 stop when time > $&mark
 resume
 let start = mark - 8n
 let period = 0
-meas tran period trig v(xdut.clk_int) val=$&half rise=1 td=$&start targ v(xdut.clk_int) val=$&half rise=5 td=$&start
+meas tran period trig v(xdut.clk_int) val=$&half rise=1 td=$&start targ v(xdut.clk_int) val=$&half rise=4 td=$&start
 if period <= 0
   echo "search: clk_int gave no period at VCTRL = VDD"
   let period = 1
 end
 let previous_v = supply
-let previous_f = 4 / period
-let guess = 0.55 * supply
+let previous_f = 3 / period
+let guess = 0.65 * supply
 
-* search 1.0 GHz by the secant method on clk_int, then mark a window
+* search 1.0 GHz by the secant method on clk_int
 let index = 0
 while index < 1
   let target = 1.0e9 / (index + 1)
@@ -82,6 +83,14 @@ while index < 1
     let previous_v = present_v
     let previous_f = present_f
     let present_v = next_v
+
+    * limit each step to 0.15 V, because the curve is flat near the clamp at fast
+    if present_v < previous_v - 0.15
+      let present_v = previous_v - 0.15
+    end
+    if present_v > previous_v + 0.15
+      let present_v = previous_v + 0.15
+    end
     if present_v < 0.2
       let present_v = 0.2
     end
@@ -91,17 +100,31 @@ while index < 1
     let step = step + 1
   end
   let vctrl_1ghz_v = present_v
-  print vctrl_1ghz_v
-  let marker = index + 1
-  alter vwindow dc = $&marker
-  let mark = mark + 24n
-  delete all
-  stop when time > $&mark
-  resume
-  alter vwindow dc = 0
-  let guess = present_v - 0.08
   let index = index + 1
 end
+print vctrl_1ghz_v
+
+* wait for READY with at least 30 ns to settle at the value found
+alter vctrl dc = $&vctrl_1ghz_v
+let mark = mark + 30n
+delete all
+stop when time > $&mark
+resume
+delete all
+stop when v(ready) > $&half
+resume
+
+* mark the 1.0 GHz window from 5 ns after READY, once GATE has opened
+let mark = time[length(time) - 1] + 5n
+delete all
+stop when time > $&mark
+resume
+alter vwindow dc = 1
+let mark = mark + 16n
+delete all
+stop when time > $&mark
+resume
+alter vwindow dc = 0
 
 * step VDD up by 5% and mark a second window at the same VCTRL
 let stepped = supply * 1.05
@@ -111,7 +134,7 @@ delete all
 stop when time > $&mark
 resume
 alter vwindow dc = 3
-let mark = mark + 24n
+let mark = mark + 14n
 delete all
 stop when time > $&mark
 resume
@@ -119,7 +142,7 @@ alter vwindow dc = 0
 
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(clk_out) v(ready) v(vctrl) v(window) v(xdut.clk_int) i(vdd)
+wrdata wave.txt v(clk_out) v(window) i(vdd)
 .endc
 
 .end

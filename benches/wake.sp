@@ -3,16 +3,20 @@ cinchclock wake-up testbench
 .include macro_fixture.spice
 
 .control
-* find the parked operating point by a 2 us transient from the sources, because
-* gmin and source stepping miss it at slow and in some mismatch samples
-optran 0 0 0 1n 2u 0
+* The first wake runs 200 ns at the floor, so that a settling time up to the 150 ns limit still
+* leaves the ten settled cycles that the script averages; the second runs to 12 ns after READY,
+* which holds the first CLK_OUT pulse and eight clk_int cycles after it. Edge times resolve to a
+* few ps, and the settling times to one output cycle.
 
-save v(clk_out) v(ready) v(vctrl) v(pd) v(vdd) v(xdut.clk_int) v(xdut.xcore.p1) v(xdut.xcore.n1)
+* operating point by Newton, falling back to a 1 us transient from the sources
+optran 1 1 1 1n 1u 0
+
+save v(clk_out) v(ready) v(vdd) v(pd) v(xdut.clk_int) v(xdut.xcore.p1) v(xdut.xcore.n1)
 
 * first wake at the bottom of the range
 alter vctrl dc = 0.3
 stop when time > 5n
-tran 20p 1400n
+tran 20p 800n
 let supply = v(vdd)[length(time) - 1]
 let half = supply / 2
 alter vpd dc = 0
@@ -32,14 +36,14 @@ alter vpd dc = 0
 delete all
 stop when v(ready) > $&half
 resume
-let mark = time[length(time) - 1] + 20n
+let mark = time[length(time) - 1] + 12n
 delete all
 stop when time > $&mark
 resume
 
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(clk_out) v(ready) v(vctrl) v(pd) v(xdut.clk_int) v(xdut.xcore.p1) v(xdut.xcore.n1)
+wrdata wave.txt v(clk_out) v(ready) v(pd) v(xdut.clk_int) v(xdut.xcore.p1) v(xdut.xcore.n1)
 .endc
 
 .end

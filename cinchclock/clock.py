@@ -45,14 +45,22 @@ class Settling:
 
 
 def clock_figures(
-    time, signal, supply: float, start: float, stop: float, minimum_cycles: int = 3
+    time, signal, supply: float, start: float, stop: float, minimum_cycles: int = 3, multiple: int = 1
 ) -> ClockFigures:
-    """Periods, mean frequency and duty cycles of the whole cycles between start and stop."""
+    """Periods, mean frequency and duty cycles of the whole cycles between start and stop.
+
+    With multiple above one, only the first whole multiple of that many cycles is kept, so that
+    cycles which repeat in a pattern (the three output phases) weigh equally.
+    """
+    if multiple < 1:
+        raise ValueError("multiple must be at least 1")
     rising = full_swing_edges(time, signal, supply, "rising")
     falling = full_swing_edges(time, signal, supply, "falling")
 
     # Keep the edges inside the window
     rising = rising[(rising >= start) & (rising <= stop)]
+    if rising.size > 1:
+        rising = rising[: (rising.size - 1) // multiple * multiple + 1]
     cycles = rising.size - 1
     if cycles < max(minimum_cycles, 1):
         raise MeasurementError(

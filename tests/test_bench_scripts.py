@@ -105,7 +105,7 @@ def check(figures, name, expected, rel=1e-5):
 
 @lru_cache(maxsize=None)
 def span_files(vdd, ring_division=None, ring_parked=False):
-    time = grid(142 * NS)
+    time = grid(152 * NS)
 
     # Gate CLK_OUT until READY at 4.2 ns and step VCTRL at 40 ns
     ready = logic(time, [4.2 * NS], vdd)

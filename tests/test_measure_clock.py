@@ -49,6 +49,23 @@ def test_window_keeps_only_its_whole_cycles():
         clock_figures(time, signal, SUPPLY, 2 * NS, 8 * NS, minimum_cycles=3)
 
 
+@pytest.mark.parametrize("pattern", [[1.0, 1.1, 0.9], [0.9, 1.1, 1.0]])
+def test_multiple_keeps_whole_patterns(pattern):
+    # Eight cycles of a three-cycle pattern: only the first six count
+    periods = np.array((pattern * 3)[:8]) * NS
+    time, signal = clock_trace(periods, [0.5] * 8)
+    figures = clock_figures(time, signal, SUPPLY, 0.0, time[-1], minimum_cycles=6, multiple=3)
+    expected = 6 / periods[:6].sum()
+    print(f"pattern {pattern}: {figures.cycles} cycles, frequency {figures.frequency / 1e6:.4f} MHz")
+    assert figures.cycles == 6
+    assert figures.frequency == pytest.approx(expected, rel=1e-9)
+    assert figures.frequency == pytest.approx(1e9, rel=1e-9), "whole patterns average to the mean period"
+    with pytest.raises(MeasurementError):
+        clock_figures(time, signal, SUPPLY, 0.0, time[-1], minimum_cycles=7, multiple=3)
+    with pytest.raises(ValueError):
+        clock_figures(time, signal, SUPPLY, 0.0, time[-1], multiple=0)
+
+
 def test_runt_does_not_make_a_cycle():
     edges = [1 * NS, 2 * NS, 3 * NS, 4 * NS, 5 * NS]
     time, signal = digital_wave(edges, SUPPLY, 0.1 * NS, 7 * NS)

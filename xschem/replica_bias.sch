@@ -19,7 +19,7 @@ T {Replica half cell, twice a ring half cell} 420 510 0 0 0.4 0.4 {}
 T {two fingers of the ring load, 1.4u each} 430 780 0 0 0.25 0.25 {}
 T {pair device held on} 760 780 0 0 0.25 0.25 {}
 T {two ring tails} 1090 780 0 0 0.25 0.25 {}
-T {park pull-up} 1420 780 0 0 0.25 0.25 {}
+T {park pull-down, so the loop pulls VBP down from release} 1420 780 0 0 0.25 0.25 {}
 T {Level shifters into the OTA} 420 850 0 0 0.4 0.4 {}
 T {follower, moves the replica node down by one VGS} 430 1120 0 0 0.25 0.25 {}
 T {matched follower on the reference} 760 1120 0 0 0.25 0.25 {}
@@ -96,10 +96,6 @@ N 1160 680 1200 680 {lab=vbn}
 N 1240 610 1240 650 {lab=rtail}
 N 1240 710 1240 750 {lab=vss}
 N 1240 680 1330 680 {lab=vss}
-N 1490 680 1530 680 {lab=parkb}
-N 1570 610 1570 650 {lab=vdd}
-N 1570 710 1570 750 {lab=rep}
-N 1570 680 1660 680 {lab=vdd}
 N 500 1020 540 1020 {lab=repf}
 N 580 950 580 990 {lab=vdd}
 N 580 1050 580 1090 {lab=repl}
@@ -178,6 +174,14 @@ N 2210 1970 2210 2010 {lab=cz}
 N 2210 2070 2210 2110 {lab=rep}
 N 1550 1970 1550 2010 {lab=vbpo}
 N 1550 2070 1550 2110 {lab=vdd}
+N 1490 680 1530 680 {lab=park}
+N 1570 610 1570 650 {lab=rep}
+N 1570 710 1570 750 {lab=vss}
+N 1570 680 1660 680 {lab=vss}
+N 2480 1020 2520 1020 {lab=park}
+N 2560 950 2560 990 {lab=repl}
+N 2560 1050 2560 1090 {lab=vss}
+N 2560 1020 2650 1020 {lab=vss}
 C {ipin.sym} 120 0 0 0 {name=p1 lab=vbn sim_pinnumber=1}
 C {ipin.sym} 120 40 0 0 {name=p2 lab=iref sim_pinnumber=2}
 C {ipin.sym} 120 80 0 0 {name=p3 lab=vbp sim_pinnumber=3}
@@ -354,18 +358,6 @@ C {lab_pin.sym} 1160 680 0 0 {name=l49 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1240 610 0 1 {name=l50 sig_type=std_logic lab=rtail}
 C {lab_pin.sym} 1240 750 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1330 680 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1550 680 0 0 {name=Mrpu
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1490 680 0 0 {name=l53 sig_type=std_logic lab=parkb}
-C {lab_pin.sym} 1570 610 0 1 {name=l54 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1570 750 0 1 {name=l55 sig_type=std_logic lab=rep}
-C {lab_pin.sym} 1660 680 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 1020 0 0 {name=Mfr
 l=1u
 w=8u
@@ -612,3 +604,28 @@ m=1
 C {lab_pin.sym} 2210 1970 0 1 {name=l200 sig_type=std_logic lab=cz}
 C {lab_pin.sym} 2210 2110 0 1 {name=l201 sig_type=std_logic lab=rep}
 T {nulling resistor, 30 kOhm: zero near the floor's second pole} 2080 2140 0 0 0.25 0.25 {}
+T {park pull-down on the follower, no floating source in PD} 2410 1120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 680 0 0 {name=Mrpd
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1490 680 0 0 {name=l202 sig_type=std_logic lab=park}
+C {lab_pin.sym} 1570 610 0 1 {name=l203 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 1570 750 0 1 {name=l204 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 680 0 1 {name=l205 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2540 1020 0 0 {name=Mflpd
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2480 1020 0 0 {name=l206 sig_type=std_logic lab=park}
+C {lab_pin.sym} 2560 950 0 1 {name=l207 sig_type=std_logic lab=repl}
+C {lab_pin.sym} 2560 1090 0 1 {name=l208 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2650 1020 0 1 {name=l209 sig_type=std_logic lab=vss}

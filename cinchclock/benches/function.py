@@ -25,7 +25,7 @@ def measure() -> dict:
 
     # Compare both clocks over the same window, at each end of the range
     for name, start, stop in (("high", ready + 10e-9, step), ("low", step + 70e-9, time[-1])):
-        clock = clock_figures(time, table["v(clk_out)"], vdd, start, stop, minimum_cycles=10)
+        clock = clock_figures(time, table["v(clk_out)"], vdd, start, stop, minimum_cycles=12, multiple=3)
         first, last = float(clock.rising_edges[0]), float(clock.rising_edges[-1])
         ring = ring_frequency(time, table["v(xdut.xcore.p1)"], table["v(xdut.xcore.n1)"], first, last)
         figures[f"ratio_{name}"] = clock.frequency / ring

@@ -15,8 +15,8 @@ def measure() -> dict:
     step = first_crossing(time, table["v(vctrl)"], vdd - 0.05, "falling", after=ready)
 
     # Measure both ends of the range
-    high = clock_figures(time, table["v(clk_out)"], vdd, ready + 10e-9, step, minimum_cycles=10)
-    low = clock_figures(time, table["v(clk_out)"], vdd, step + 70e-9, time[-1], minimum_cycles=10)
+    high = clock_figures(time, table["v(clk_out)"], vdd, ready + 10e-9, step, minimum_cycles=12, multiple=3)
+    low = clock_figures(time, table["v(clk_out)"], vdd, step + 70e-9, time[-1], minimum_cycles=12, multiple=3)
 
     # Check the narrowest CLK_OUT pulse at the top of the range
     pulses = [pulse.width for pulse in high_pulses(time, table["v(clk_out)"], vdd)

@@ -14,8 +14,8 @@ def measure() -> dict:
     time = table.scale
     start, stop = window(time, table["v(window)"], 1)
 
-    # Average over whole CLK_OUT cycles in the window
-    clock = clock_figures(time, table["v(clk_out)"], vdd, start + 1e-9, stop, minimum_cycles=10)
+    # Average over whole ring periods of CLK_OUT in the window, so the three output phases weigh equally
+    clock = clock_figures(time, table["v(clk_out)"], vdd, start + 1e-9, stop, minimum_cycles=12, multiple=3)
     first, last = float(clock.rising_edges[0]), float(clock.rising_edges[-1])
     current = -window_average(time, table["i(vdd)"], first, last)
 
@@ -24,7 +24,7 @@ def measure() -> dict:
 
     # Compare the frequency after the VDD step at the same VCTRL
     start, stop = window(time, table["v(window)"], 3)
-    stepped = clock_figures(time, table["v(clk_out)"], vdd * (1 + STEP), start, stop, minimum_cycles=10)
+    stepped = clock_figures(time, table["v(clk_out)"], vdd * (1 + STEP), start, stop, minimum_cycles=12, multiple=3)
     pushing = (stepped.frequency / clock.frequency - 1) / (STEP * vdd)
     return {
         "idd_ma": current * 1e3,

@@ -213,3 +213,47 @@ In the CI run of commit 0a0c28a the function bench reads CLK_OUT over the ring f
 ## Jitter deck lost its delay cell
 
 The jitter deck instantiates a lone delay_cell beside the ring to run .noise on it. Once vco_core was taken from its layout, the macro configuration no longer carried delay_cell as a schematic of its own, and the deck stopped with 'unknown subckt' in every run of CI, so the stretch row gave no figure. The configuration's cell list now names delay_cell and gm_cell as well. At typical the estimate reads 2.91 ps (682 uV of integrated cell noise over a ring slope of 0.468 V/ns; signoff sim jitter at typical, this revision), over the 2 ps stretch. It covers the ring only, as its script says: the noise of the Gm cells, current_amp, the converter, the duty loop and the clock gate is left out.
+
+## Wake at the floor held by a floating follower
+
+At typical with VCTRL = 0.3 V the first full-swing edge came 43.1 ns after PD fell (wake bench, signoff sim at typical, commit 8e9223c), over the 20 ns of the wake row, while the same bench read 10.1 ns at VDD. A lab wake run at the floor, probing the replica loop, showed the cause. In the parked operating point the source of the replica-node follower (repl) sat at 3.43 V, because in PD its gate (rep) was pulled to VDD, its sink was switched off and nothing else held it. After release the OTA compared that 3.43 V with the reference side, drove VBP up to 1.47 V and held it between 1.0 and 1.17 V until repl had discharged through its 5 uA half unit, about 35 ns later. The ring's loads were off for that time, so both nodes of cell 1 sat near 0 V. At VDD the OTA's tail, a copy of I_cont, is large enough to cover the same error in a few ns.
+
+The park now pulls rep to VSS instead of VDD, and a second pull-down holds repl at VSS. At release the OTA then sees the replica node low and pulls VBP down from the start. In the lab run VBP reaches 0.97 V 5 ns after release and the ring runs from about 10 ns. The wake bench at typical reads 9.14 ns at the floor and 9.40 ns at VDD to the first edge, and 86.0 and 33.8 ns to settle (signoff sim wake at typical, this revision). VBP undershoots to 0.39 V about 10 ns after release and recovers by 30 ns, which sets the floor's settling time.
+
+## Operating point lost with the co-simulated sequencer
+
+The change above moved which mismatch samples lose their parked operating point. With the committed transient operating point (`optran 0 0 0 1n 2u 0`, reltol 1e-4) slow sample 20 and typical sample 7 failed in a lab check that runs only the operating point of the macro fixture; with the first solver setting of the next note (KLU, reltol 1e-3) slow sample 11 and typical samples 2, 5, 8 and 10 failed. Every failure stops at the first time point of the transient operating point, with every node NaN. Lab runs of typical sample 2 isolated the sequencer's co-simulation: the same deck converges when the d_cosim instance is replaced by an XSPICE inverter, or when its inputs are held by digital constants, and fails with the bridge delays, its irreversible flag or its output level changed. Which sample fails changes with any change of the netlist or the solver, so no setting was found that is robust by construction.
+
+ngspice's option `noopalter`, which solves the analog operating point once before the event-driven one instead of alternating them, removed every typical failure in the same check when the operating point is tried by Newton first (`optran 1 1 1 1n 1u 0`). At slow, Newton and gmin stepping fail and the transient fallback lost one of 30 samples, while the transient operating point alone (`optran 0 0 0 1n 1u 0`) found all 30. The start-up deck, which runs the slow samples, therefore takes the transient operating point alone, and every other macro deck tries Newton first. Both settings found every operating point of this revision's runs. This is a choice among settings that happen to work, not a fix: the leakage-held nodes of the note "Operating point lost in slow mismatch samples" are still undefined in PD, and fc8 stays in the pending list.
+
+## Solver settings and the time of CI
+
+The clean-clone CI of commit 8e9223c used 656 CPU-minutes. Lab runs of the macro at typical, released at VCTRL = VDD, read 1.7 s of CPU time per simulated ns with reltol 1e-4 and the sparse solver. The step was set by the truncation error, not by the 20 ps limit: a 50 ps limit ran no faster and gave the same frequency. The parked operating point cost another 35 to 40 s, two transient operating points of 2 us each, because the XSPICE sequencer makes ngspice solve the operating point twice.
+
+| Setting (lab runs, typical, VCTRL = VDD, 35 to 85 ns after release, six to eight runs sharing eight cores) | CPU per ns | Frequency | clk_int duty |
+|---|---|---|---|
+| reltol 1e-4, 5 ps limit (reference) | 2.6 s | 1.34939 GHz | 52.88% |
+| reltol 1e-4, 20 ps (as committed) | 1.7 s | 1.34914 GHz | 52.87% |
+| reltol 1e-4, xtrtol 50, 50 ps | 0.85 s | 1.34764 GHz | 52.61% |
+| reltol 1e-3, 10 ps | 1.5 s | 1.34393 GHz | 52.66% |
+| reltol 1e-3, 20 ps | 0.77 s | 1.3435 GHz | not read |
+| reltol 1e-3, 50 ps | 0.70 s | 1.34149 GHz | 52.15% |
+| reltol 1e-3, KLU, 20 ps | 0.76 s | 1.34704 GHz | 52.79% |
+
+KLU at reltol 1e-3 stayed within 0.02% of the reference in frequency at slow and fast too, but lost more operating points (previous note). The macro configuration now runs reltol 1e-3 with the sparse solver and `noopalter`, so the frequency figures resolve to about 0.5% and the duty cycle to about 0.3 point, as each deck says. The drawn core's own configuration keeps reltol 1e-4. The other savings came from the benches:
+- The transient operating point runs 1 us instead of 2 us; IREF, the slowest parked node, is within 0.1 mV of its 2 us value.
+- The duty and supply benches search 1.0 GHz on clk_int from 100 ns after release, while the sequencer counts, and read CLK_OUT once READY is high. The 0.5 GHz search follows READY, because a window read 30 ns after stepping from the 1.0 GHz value caught the duty loop still settling: typical samples 5 to 8 then read 40.7 to 41.8% in their 0.5 GHz windows (signoff sim duty, 10 samples, an earlier form of this revision's deck). A search begun 30 ns after release wandered between 0.44 and 1.3 GHz in sample 1, because the clock had not settled, so the first reading is taken at 100 ns.
+- The windows hold twelve cycles, whole ring periods, at the lowest frequency that each has at any corner, instead of running to fixed ends: the floor of span and function 145 ns after the step instead of 200 ns, the start-up record 74 ns instead of 92 ns, the linearity sweep up to 1.0 GHz instead of 1.1 GHz.
+- Every deck saves only the nodes that its script and its control block read.
+- The power-down rows at typical no longer run the deck's own phase twice.
+- The core bench's limit step is 20 ps instead of 5 ps (ratio 2.9995 at slow, signoff sim core at slow, this revision, as before).
+
+The supply bench's pushing figure reads the frequency from two short windows, and the three output phases differ by about 1.4% at typical, so the windows now take whole ring periods; with 12 and 13 cycles instead, the typical run read 32.6 %/V (signoff sim supply at typical, this revision).
+
+## How a planted fault is aimed
+
+A fault reruns the row it names at every corner, so its cost is that row's runs. The shortest way to turn an item from met to failing is the bench with the fewest simulated ns that holds the item:
+- a slip in the drawn core or its leaf cells (the crossed link, a Gm or ring device sized wrong): the core's ratio row, three runs of the core bench, about 1 CPU-minute each (core bench at slow, this revision: 46 s), or the layout's LVS, which runs in seconds;
+- a slip in the bias or output path: the stopped-ring row, three runs of under a minute each, where it moves the figure, or a block bench of the model once it exists;
+- a slip in the sequencer: its logic bench, which runs without corners.
+The macro rows that wait for READY cost 5 to 7 CPU-minutes a run (README, section CI), so no fault is aimed at them.
