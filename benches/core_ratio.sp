@@ -36,7 +36,7 @@ xwb b 0 cparasitic c=3f
 
 .control
 * The ratio is read from 24 crossings over eight ring periods; the 20 ps step resolves it to
-* about 0.05%.
+* about 0.1%.
 set num_threads=1
 save v(sum) v(ref) v(xcore.p1) v(xcore.n1)
 tran 20p 70n

@@ -34,7 +34,7 @@ The leaf cells are xschem schematics under `xschem/`. The ring core is drawn in 
 | combiner | sum, dump and reference rsil loads of 1.8 kOhm, and 1.5 I0 from three half units under a replica of the steering device |
 | current_amp | two differential pairs, sum and dump each against the reference, on 3 kOhm rsil loads |
 | i2cmos | resistor-loaded NMOS pre-amp, common-gate fold into NMOS mirrors, current-loaded gain stages with a switched keeper, CMOS clock driver |
-| duty_loop | senses the average of clk_int through NOR gates and RC filters, and corrects a and b with a pair on a 5 uA tail |
+| duty_loop | senses the average of clk_int through NOR gates and RC filters, and corrects a and b with a pair on a 20 uA tail |
 | park_delay | delayed park after PD rises, immediate release, and the start-up boost pulse |
 
 ## Ports
@@ -52,58 +52,66 @@ PD clears READY at once. READY's fall reaches GATE on rising edges of clk_int, s
 
 ## Results
 
-The figures below come from this revision's `signoff sim` runs of each bench at each corner (the commands in the design notes and the Crossings document), on the circuits of commit afdf202, and from the clean-clone CI run of commit 736b935 (section CI), which repeats the same decks with the same seeds; the power-down figures come from that CI run. Every macro row runs on the capacitance extraction of the drawn core (vco_core) with the other blocks from their schematic netlists. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. Rows that give no figure, or miss, stand in `signoff/pending` with their reason.
+The figures below come from the clean-clone CI run of commit 8c79d67 (section CI), with the drawn core extracted (vco_core) and the other blocks from their schematic netlists. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. The macro benches run with reltol 1e-3, which resolves frequencies to about 0.5% and duty cycles to about 0.3 point (design notes, "Solver settings and the time of CI"). Rows that give no figure, or miss, stand in `signoff/pending` with their reason.
 
 | Figure | Limit | Measured | Bench, corners, source |
 |---|---|---|---|
-| CLK_OUT frequency at VCTRL = VDD | at least 1.0 GHz | typical 1.286 GHz at 85 C, no figure at -40 C (operating point lost); slow 1.176 GHz (-40 C) and 1.064 GHz (85 C); fast 1.536 and 1.531 GHz | span, every corner at -40 and 85 C, extracted core |
-| CLK_OUT frequency at VCTRL = 0.3 V | at most 0.5 GHz | typical 0.261 GHz at 85 C, no figure at -40 C; slow 0.174 and 0.190 GHz; fast 0.272 and 0.385 GHz | span, as above |
-| Linearity over the middle 80% of the span | at most 5% (stretch 3%) | 1.69% | linearity, typical, extracted core |
-| Gain over that band | none | 2.73 GHz/V | linearity, typical |
-| Duty cycle at 1.0 and 0.5 GHz | 42 to 58% | typical 48.9 to 49.9%; slow 47.8 to 49.8%; fast no figure, the ring stops for about 10 ns after each step of the search | duty, every corner |
-| Duty cycle over 10 typical mismatch samples | 42 to 58% | 43.9 to 55.0% in samples 1, 2, 4, 6 and 10; no figure in samples 3, 7, 8 and 9 (the search lands more than 1% off) and 5 (operating point lost) | duty, 10 samples |
-| First full-swing edge and settling after PD falls (VCTRL = 0.3 V and VDD) | 20 ns, 150 ns | typical 9.3 and 10.1 ns, 81.7 and 43.5 ns; slow 11.7 and 11.8 ns, 95.5 and 31.4 ns; fast no figure, every third cycle runs 6% slow | wake, every corner |
-| Power-down current | at most 5 uA | typical 0.168 uA, slow 0.125 uA, fast 1.530 uA | pd, every corner |
-| Start-up at VCTRL = VDD over 30 mismatch samples | at least 1.0 GHz | 19 samples settle at 1.126 to 1.241 GHz; samples 5, 11, 26 and 27 read 0.765, 0.799, 0.802 and 0.584 GHz (clk_int drops cycles); 7 samples lose their operating point | startup, slow |
-| Active supply current at 1.0 GHz | at most 3 mA | 2.87 mA at 0.997 GHz | supply, typical |
-| Frequency pushing from a 5% VDD step at 1.0 GHz | at most 30%/V (own row) | 28.8%/V | supply, typical |
-| CLK_OUT over ring frequency | 2.97 to 3.03 | at VCTRL = VDD 3.0000 typical, 2.9997 slow, 3.0000 fast; at 0.3 V 3.0004, 3.0009 and 2.9992 | function, every corner |
-| Summed Gm current's crossings over ring frequency, core alone | 2.97 to 3.03 | 2.9995 to 3.0017 over typical, slow and fast | core_ratio, extracted core biased by the macro's bias blocks |
-| Replica loop phase margin, floor and top | at least 45 degrees | 74.3 and 80.5 typical, 69.2 and 69.8 slow, 65.3 and 82.0 fast | stability, every corner |
-| Duty loop: overshoot after a 12 mV offset step | at most 20% (own row) | 0% | duty_loop_step, typical, converter and duty loop from schematics |
-| Supply ramp under PD, then release: CLK_OUT edges and runts before READY | 0 (own rows) | 0 and 0 | supply_ramp, typical |
-| Supply ramp: clk_int cycles from release to READY | at least 264 (own row) | 268 | supply_ramp, typical |
-| Period jitter at 1.0 GHz (stretch) | at most 2 ps | 2.91 ps, the ring only | jitter, typical |
+| CLK_OUT frequency at VCTRL = VDD | at least 1.0 GHz | typical 1.346 GHz (-40 C) and 1.287 GHz (85 C); slow 1.176 and 1.064 GHz; fast 1.535 and 1.530 GHz | span, every corner at -40 and 85 C, extracted core |
+| CLK_OUT frequency at VCTRL = 0.3 V | at most 0.5 GHz | typical 0.225 and 0.264 GHz; slow 0.175 and 0.197 GHz; fast 0.280 and 0.384 GHz | span, as above |
+| Linearity over the middle 80% of the span | at most 5% (stretch 3%) | 1.63% | linearity, typical, extracted core |
+| Gain over that band | none | 2.68 GHz/V | linearity, typical |
+| Duty cycle at 1.0 and 0.5 GHz | 42 to 58% | typical 49.36 to 50.20%; slow 48.58 to 50.30%; fast no figure, the 1.0 GHz window runs at 1.152 GHz | duty, every corner |
+| Duty cycle over 10 typical mismatch samples | 42 to 58% | 40.62 to 57.29%; samples 5, 6, 7 and 8 under 42% (40.62, 41.21, 41.25 and 41.80%, each in its 0.5 GHz window) | duty, 10 samples |
+| First full-swing edge after PD falls, VCTRL = 0.3 V and VDD | at most 20 ns | typical 9.14 and 9.40 ns; slow 11.27 and 11.13 ns; fast no figure, every third cycle runs about 6% slow | wake, every corner |
+| Settling within 2% after PD falls, VCTRL = 0.3 V and VDD | at most 150 ns | typical 86.0 and 33.8 ns; slow 99.1 and 44.3 ns; fast no figure | wake, every corner |
+| Power-down current | at most 5 uA | typical 0.161 uA, slow 0.120 uA, fast 1.548 uA | pd, every corner |
+| Last CLK_OUT pulse after PD rises, as a share of the pulses before; runts after it | at least 90% (own row); 0 | 100.1 to 100.2% at phases 0.1, 0.45 and 0.8 of a period; no runt | pd, typical |
+| Start-up at VCTRL = VDD over 30 mismatch samples | at least 1.0 GHz | 1.104 to 1.242 GHz | startup, slow |
+| Active supply current at 1.0 GHz | at most 3 mA | 2.887 mA at 1.000 GHz | supply, typical |
+| Frequency pushing from a 5% VDD step at 1.0 GHz | at most 30%/V (own row) | 30.3%/V | supply, typical |
+| CLK_OUT over ring frequency | 2.97 to 3.03 | at VCTRL = VDD 2.9999 typical, 2.9999 slow, 3.0003 fast; at 0.3 V 3.0111, 3.0095 and 3.0002 | function, every corner |
+| Summed Gm current's crossings over ring frequency, core alone | 2.97 to 3.03 | 2.9989 typical, 2.9995 slow, 2.9989 fast | core, extracted core biased by the macro's bias blocks |
+| Replica loop phase margin, floor and top | at least 45 degrees | 74.2 and 80.4 typical, 69.1 and 69.7 slow, 65.3 and 82.0 fast | stability, every corner |
+| Duty loop: overshoot after a 12 mV offset step | at most 20% (own row) | 7.36% | duty_loop_step, typical |
+| Supply ramp under PD, then release: CLK_OUT edges and runts before READY; clk_int cycles to READY | 0, 0; at least 264 (own rows) | 0, 0; 268 | supply_ramp, typical |
+| clk_int edges with the core's tail bias at VSS | 0 (own row) | ten rising edges within 47 ns of release at typical, 64 ns at slow and 35 ns at fast (the run stops there) | stopped_ring, every corner |
+| Period jitter at 1.0 GHz (stretch) | at most 2 ps | 2.88 ps typical, 2.27 ps slow, 4.37 ps fast, the ring only | jitter, every corner |
 
-The latest commit changes three things after the runs of that table: the duty loop's tail is 20 uA instead of 5 uA, the upper VCTRL device of vtoi is 12u/0.5u instead of 24u/1u, and every macro bench takes ngspice's transient operating point (design notes). Runs of those circuits through `signoff sim`, extracted core:
+In the duty mismatch samples the duty of CLK_OUT repeats a three-cycle pattern, one value for each Gm cell (41.2, 50.5 and 51.6% in sample 6, steady over the 60 ns before its window), so the misses come from the Gm cells' offsets, which the duty loop does not remove.
 
-| Run | Result |
-|---|---|
-| startup at slow, 30 samples (operating point by the fallback setting `optran 1 1 1`) | every sample settles, 1.105 to 1.240 GHz |
-| span at typical, -40 C (before the duty-loop and vtoi changes) | 0.216 GHz at 0.3 V, 1.347 GHz at VDD |
-| duty at typical | 49.4 to 50.2% |
-| duty at fast | the 1.0 GHz window runs at 1.0203 GHz, 2.0% off, refused |
-| duty at slow (fallback setting) | operating point lost, no figure |
-| duty at slow (transient operating point, as committed) | 48.6 to 50.3% at 1.002 and 0.501 GHz |
-| span at slow, as committed | 1.176 and 0.174 GHz at -40 C, 1.063 and 0.191 GHz at 85 C |
-| span at fast, as committed | 1.536 and 0.279 GHz at -40 C, 1.531 and 0.384 GHz at 85 C |
-| wake at slow, as committed | 11.9 and 12.1 ns to the first edge, 95.3 and 44.0 ns to settle |
-| wake at fast, as committed | no figure, the three-phase skew of the drawn core |
-| pd at slow, as committed | 0.125 uA, last pulse whole, no runts |
-| function at slow, as committed | 2.9996 at VCTRL = VDD, 3.0013 at 0.3 V |
-| function at fast, as committed | 3.0032 at VCTRL = VDD, 3.0006 at 0.3 V |
-| duty_loop_step at typical | 7.36% overshoot |
-| bias_vtoi at slow | I_cont 71.8 uA at VDD - 0.1 V and 79.1 uA at VDD, lower VCTRL device 81 mV into triode |
+### Figures before and after the shorter benches
 
-The other rows of the table, and CI, were not rerun on these circuits.
+Before are the figures of the clean-clone CI run of commit 8e9223c where the design review gives them, and otherwise the README's results of that commit (its own runs of afdf202 and later); after are the figures of the table above. The replica loop's park changed between the two (design notes, "Wake at the floor held by a floating follower"), which moves the wake at the floor by design.
 
-The block bench `bias_vtoi` at slow (`signoff sim signoff/cinchclock.toml bias_vtoi --corner slow`, this revision) gives I_cont of 75.5 uA at VCTRL = VDD - 0.1 V and 79.1 uA at VDD, with the lower VCTRL device 53 mV into triode at VDD - 0.1 V, and 20.9% per volt of supply pushing on I_cont alone; at typical I_cont is 7.26 uA at VCTRL = 0.3 V and 86.5 uA at VDD. `bias_swing` at typical gives a swing reference of 246.3 to 255.0 mV over -40 to 85 C.
+| Figure | Before | After | Note |
+|---|---|---|---|
+| span, typical -40 C, VDD and 0.3 V | 1.347, 0.224 GHz | 1.346, 0.225 GHz | |
+| span, typical 85 C | 1.286, 0.261 GHz | 1.287, 0.264 GHz | |
+| span, slow -40 C | 1.176, 0.174 GHz | 1.176, 0.175 GHz | |
+| span, slow 85 C | 1.063, 0.191 GHz | 1.064, 0.197 GHz | the floor is still falling 140 ns after the step there (0.203 GHz at 75 ns, 0.186 GHz at 137 ns), and the new window ends at 145 ns instead of 200 ns; the higher reading lies on the safe side of a maximum |
+| span, fast -40 C | 1.536, 0.279 GHz | 1.535, 0.280 GHz | |
+| span, fast 85 C | 1.531, 0.384 GHz | 1.530, 0.384 GHz | |
+| linearity, gain | 1.69%, 2.73 GHz/V | 1.63%, 2.68 GHz/V | before is from commit afdf202, ahead of the vtoi change of commit 26aac2d (shorter upper VCTRL device), which was not rerun on this bench; the sweep now stops at 1.0 GHz, above the 0.95 GHz top of the fitted band |
+| duty, typical | 49.4 to 50.2% | 49.36 to 50.20% | |
+| duty, slow | 48.6 to 50.3% | 48.58 to 50.30% | |
+| duty, fast | 1.0 GHz window at 1.0203 GHz, refused | at 1.1517 GHz, refused | the converter's sub-rate states after VCTRL steps (design review DC-7) |
+| duty, 10 typical samples | 40.2% in sample 5; 43.2 to 55.2% in 1, 2, 4, 6, 8, 10; no figure in 3, 7, 9 | 40.62 to 57.29%, every sample with a figure | samples 6 and 8 read 41.2 and 41.8%, under the earlier range; their patterns are steady over 60 ns before the window, and the deck at reltol 1e-4 reads samples 1 to 6 within 0.05 point (design notes, "Duty over mismatch after the replica park") |
+| wake, typical, 0.3 V and VDD | 43.1 and 10.1 ns, settle 103.5 and 33.8 ns | 9.14 and 9.40 ns, settle 86.0 and 33.8 ns | the replica loop's park (DC-8) |
+| wake, slow | 11.9 and 12.1 ns, settle 95.3 and 44.0 ns | 11.27 and 11.13 ns, settle 99.1 and 44.3 ns | |
+| pd current, typical, slow, fast | 0.168, 0.125, 1.530 uA | 0.161, 0.120, 1.548 uA | |
+| start-up, 30 slow samples | 1.105 to 1.240 GHz | 1.104 to 1.242 GHz | |
+| active current | 2.87 mA at 0.997 GHz | 2.887 mA at 1.000 GHz | |
+| pushing | 28.8%/V | 30.3%/V | whole ring periods in both windows now; the same deck at reltol 1e-4 reads 30.36%/V (signoff/pending) |
+| function, VDD and 0.3 V | 3.0000 / 2.9997 / 3.0000 and 3.0004 / 3.0009 / 2.9992 (typical / slow / fast, 736b935) | 2.9999 / 2.9999 / 3.0003 and 3.0111 / 3.0095 / 3.0002 | at 0.3 V the ring crossings are counted over 12 output cycles instead of about 30, so the ratio resolves to about 1 in 24 ring crossings there |
+| core ratio | 2.9995 to 3.0017 | 2.9989 to 2.9995 | 20 ps step instead of 5 ps |
+| stability | 74.3/80.5, 69.2/69.8, 65.3/82.0 | 74.2/80.4, 69.1/69.7, 65.3/82.0 | |
+| duty loop step | 7.36% | 7.36% | |
+| supply ramp | 0, 0, 268 | 0, 0, 268 | |
+| jitter | no figure at typical and slow (8e9223c) | 2.88, 2.27, 4.37 ps | the search starts at VDD (DC-9) |
 
-The four transistor crossings (slow at 85 C, fast at -40 C, fast at 1.08 V at both temperatures) were rerun in this revision with the crossing probe through `signoff sim` and are tabled in the Crossings document: every case clocks at VCTRL = VDD, from 1.064 to 1.536 GHz on clk_int 200 ns after release, with the decision signal a - b at 98 to 186 mV peak to peak. The typical crossings with wcs and bcs passives were not rerun.
+The block bench `bias_vtoi` at slow (earlier revision) gives I_cont of 71.8 uA at VCTRL = VDD - 0.1 V and 79.1 uA at VDD, with the lower VCTRL device 81 mV into triode (FC-6 in `signoff/pending`). `make mc VDD=1.08 TEMP=-40 SAMPLES=100` was not run; at this revision's run times (75 s a start-up sample, 445 s a duty sample, section CI) its 200 runs need about 870 CPU-minutes, and it is listed as mc_100 in `signoff/pending`.
 
-`make mc VDD=1.08 TEMP=-40 SAMPLES=100` was not run: at the mean run times of the clean-clone CI run of commit 0a0c28a (92 s for a start-up sample, 910 s for a duty sample), its 100 start-up and 100 duty samples need more CPU time than this revision's work allowed. Its result is listed as mc_100 in `signoff/pending`.
-
-The main open problems are the output path's decision signal, which is under the 150 mV peak of the output-path rules and which loses cycles in some slow mismatch samples; the ring stopping for about 10 ns after each VCTRL step at fast; a systematic skew between the three output phases that grows to 6% of a cycle at fast; and operating points that ngspice does not find in some slow mismatch samples with PD high. The design notes record each, with the attempts made.
+The main open problems are the converter's clock of its own when the ring stops, its sub-rate states after VCTRL steps at fast, the skew between the three output phases of the drawn core, the duty cycle over mismatch, and the parked operating point, which ngspice still finds only by its transient fallback. The design notes record each, with the attempts made.
 
 ## Layout
 
@@ -142,22 +150,23 @@ Other targets run the same benches elsewhere: `make corners` at the slow and fas
 
 `.ci/run` installs the Python packages, builds the netlists, the sequencer library, the drawn core and its picture, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints the pending list.
 
-The clean-clone run of commit 736b935 with an empty HOME took 66 minutes on 8 cores (484 CPU-minutes) and exited 0: SIGNOFF OPEN for the macro (13 of 28 items met, every other one in `signoff/pending`) and SIGNOFF PASS for the core. That is over the 30-minute aim (ci_time in `signoff/pending`). A first clean-clone attempt on commit afdf202 was stopped after 50 minutes, because its span run at typical, -40 C had lost its operating point, a row that the pending list did not yet hold. Each ngspice run is single-threaded. The seconds below are each run's wall time in the 736b935 run, from its deck's writing to its log's last line, with up to eight runs sharing the eight cores.
+The clean-clone run of commit 8c79d67 with an empty HOME took 35.6 minutes on 8 cores and 262 CPU-minutes of user time, and exited 0: SIGNOFF OPEN for the macro (18 of 31 items met, every other one in `signoff/pending`) and SIGNOFF PASS for the core. That is over the aims of 30 minutes and 150 CPU-minutes (ci_time in `signoff/pending`); on a 2-core machine it would take a little over two hours. The clean-clone run of commit 8e9223c took 89 minutes and 656 CPU-minutes. Each ngspice run is single-threaded. A bench's CPU-minutes below are the sum of its runs' times from the deck's writing to the last file of the run, with up to eight runs sharing the eight cores, as the design review counted them; they add up to 264 minutes. Every macro deck limits the time step to 20 ps, and the step that the solver takes is set by its truncation error at reltol 1e-3.
 
-| Bench | Runs | Seconds per run (mean) | Seconds per run (longest) |
-|---|---|---|---|
-| duty | 13 | 1032 | 1446 |
-| span | 6 | 631 | 926 |
-| pd | 6 | 499 | 537 |
-| startup | 30 | 84 | 114 |
-| function | 3 | 622 | 698 |
-| wake | 3 | 600 | 669 |
-| supply | 1 | 853 | 853 |
-| linearity | 1 | 701 | 701 |
-| supply_ramp | 1 | 422 | 422 |
-| core | 3 | 106 | 146 |
-| jitter | 3 | 101 | 127 |
-| duty_loop_step | 1 | 97 | 97 |
-| stability | 3 | 6 | 8 |
+| Bench | Runs | Simulated per run | Saved nodes | CPU-minutes, 8c79d67 | CPU-minutes, 8e9223c |
+|---|---|---|---|---|---|
+| duty | 13 | 445 to 697 ns | 6 | 96.4 | 287 |
+| startup | 30 | 76 ns | 4 | 37.5 | 80 |
+| span | 6 | 356 to 443 ns | 4 | 35.3 | 78 |
+| pd | 5 | 347 to 403 ns | 7 | 27.5 | 64 (6 runs) |
+| wake | 3 | 470 to 519 ns | 7 | 20.4 | 35 |
+| function | 3 | 358 to 413 ns | 6 | 19.1 | 39 |
+| linearity | 1 | 390 ns | 4 | 5.7 | 12 |
+| supply | 1 | 325 ns | 6 | 5.6 | 19 |
+| jitter | 3 | 162 to 282 ns, and one .noise | 3 | 5.3 | 24 |
+| supply_ramp | 1 | 374 ns | 5 | 4.6 | 9 |
+| stopped_ring | 3 | 102 ns | 5 | 3.2 | not built |
+| core (core configuration) | 3 | 70 ns | 4 | 1.8 | not given |
+| duty_loop_step | 1 | 450 ns | 3 | 1.5 | 2 |
+| stability | 3 | two AC sweeps | 2 (loop gain) | 0.3 | 0.4 |
 
-The extracted core costs about a fifth more per simulated ns than the schematic core did, and the duty bench and its ten mismatch samples take the largest share, because each run waits 272 clk_int cycles for READY before its search. The design review, the design notes and the crossings are under `doc/`.
+Each run also pays for its operating point, a 1 us transient of the parked macro that ngspice solves twice when the co-simulated sequencer is present (15 to 30 s of CPU time). The runs that wait for READY take 5 to 7 CPU-minutes each, and the duty bench and its ten mismatch samples remain the largest share. The design review, the design notes and the crossings are under `doc/`.

@@ -242,13 +242,25 @@ The clean-clone CI of commit 8e9223c used 656 CPU-minutes. Lab runs of the macro
 
 KLU at reltol 1e-3 stayed within 0.02% of the reference in frequency at slow and fast too, but lost more operating points (previous note). The macro configuration now runs reltol 1e-3 with the sparse solver and `noopalter`, so the frequency figures resolve to about 0.5% and the duty cycle to about 0.3 point, as each deck says. The drawn core's own configuration keeps reltol 1e-4. The other savings came from the benches:
 - The transient operating point runs 1 us instead of 2 us; IREF, the slowest parked node, is within 0.1 mV of its 2 us value.
-- The duty and supply benches search 1.0 GHz on clk_int from 100 ns after release, while the sequencer counts, and read CLK_OUT once READY is high. The 0.5 GHz search follows READY, because a window read 30 ns after stepping from the 1.0 GHz value caught the duty loop still settling: typical samples 5 to 8 then read 40.7 to 41.8% in their 0.5 GHz windows (signoff sim duty, 10 samples, an earlier form of this revision's deck). A search begun 30 ns after release wandered between 0.44 and 1.3 GHz in sample 1, because the clock had not settled, so the first reading is taken at 100 ns.
+- The duty and supply benches search 1.0 GHz on clk_int from 100 ns after release, while the sequencer counts, and read CLK_OUT once READY is high. The 0.5 GHz search follows READY and is read at once, because a 0.5 GHz value found during the count had drifted by the time its window came (attempt 2 below). A search begun 30 ns after release wandered between 0.44 and 1.3 GHz in sample 1, because the clock had not settled, so the first reading is taken at 100 ns. Each search step is limited to 0.15 V, because near the clamp at fast two readings barely differ and the secant step ran to the 0.2 V stop.
 - The windows hold twelve cycles, whole ring periods, at the lowest frequency that each has at any corner, instead of running to fixed ends: the floor of span and function 145 ns after the step instead of 200 ns, the start-up record 74 ns instead of 92 ns, the linearity sweep up to 1.0 GHz instead of 1.1 GHz.
 - Every deck saves only the nodes that its script and its control block read.
 - The power-down rows at typical no longer run the deck's own phase twice.
 - The core bench's limit step is 20 ps instead of 5 ps (ratio 2.9995 at slow, signoff sim core at slow, this revision, as before).
 
+Three attempts were made at the time of CI, and the aims of 30 minutes and 150 CPU-minutes are not reached:
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | KLU at reltol 1e-3, transient operating point of 1 us | half the CPU time per ns and within 0.02% of reltol 1e-4, but one of 30 slow and four of 10 typical samples lost their operating point in a lab check; not kept |
+| 2 | both duty searches on clk_int while the sequencer counts, windows read after READY | the 0.5 GHz windows ran 1.5 and 1.9% off their target at typical and in sample 1, because the frequency drifted between the search and its window; not kept |
+| 3, kept | sparse solver at reltol 1e-3 with `noopalter`, the 1.0 GHz search in the count and the 0.5 GHz search before its window, the shorter windows above | clean-clone CI of commit 8c79d67: 35.6 minutes on 8 cores, 262 CPU-minutes (656 before); the duty bench alone takes 96 CPU-minutes (README, section CI) |
+
 The supply bench's pushing figure reads the frequency from two short windows, and the three output phases differ by about 1.4% at typical, so the windows now take whole ring periods; with 12 and 13 cycles instead, the typical run read 32.6 %/V (signoff sim supply at typical, this revision).
+
+## Duty over mismatch after the replica park
+
+In the clean-clone CI run of commit 8c79d67 typical samples 5, 6, 7 and 8 read 40.62, 41.21, 41.25 and 41.80%, each in its 0.5 GHz window, where the review's run of commit 8e9223c had read 40.2% in sample 5 and 43.2 to 55.2% in samples 1, 2, 4, 6, 8 and 10. The same deck at reltol 1e-4 reads samples 1 to 6 within 0.05 point of the CI run (signoff sim duty, 6 samples, in a scratch configuration), so the solver setting is not the cause. Each sample's CLK_OUT repeats a steady three-cycle pattern (41.2, 50.5 and 51.6% in sample 6 over the 60 ns before its window), one value for each Gm cell, so the figure is settled. Between the two runs the replica loop's park changed and the 0.5 GHz search now converges in one or two steps from a closer start; which of the two moved samples 6 and 8 was not isolated. The misses come from the Gm cells' offsets, which the duty loop cannot remove because they differ from cycle to cycle (rule 1 of the output path).
 
 ## How a planted fault is aimed
 
@@ -257,3 +269,7 @@ A fault reruns the row it names at every corner, so its cost is that row's runs.
 - a slip in the bias or output path: the stopped-ring row, three runs of under a minute each, where it moves the figure, or a block bench of the model once it exists;
 - a slip in the sequencer: its logic bench, which runs without corners.
 The macro rows that wait for READY cost 5 to 7 CPU-minutes a run (README, section CI), so no fault is aimed at them.
+
+## Jitter search lost at slow and fast
+
+The jitter deck released the ring at VCTRL = 0.75 V and searched a third of 1.0 GHz on the ring tap from there. At slow the ring ran under 0.17 GHz at that level, its first reading found no period and the secant divided by zero ('argument out of range for divide'); at fast the first step from VDD landed where the curve is flat near the clamp, and the secant ran to -0.61 V (signoff sim jitter at slow and fast, this revision, before the fix). The deck now releases the ring at VDD, reads one period in 24 ns where two do not fit in 12 ns, and limits each step to 0.15 V, as the duty search does. It gives 2.88, 2.27 and 4.37 ps at typical, slow and fast (clean-clone CI run of commit 8c79d67), all over the 2 ps stretch row.
