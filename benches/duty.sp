@@ -9,7 +9,7 @@ rwindow window 0 1meg
 .control
 * The 1.0 GHz search runs on clk_int from 100 ns after release, while the sequencer counts
 * towards READY, and its CLK_OUT window follows READY; the 0.5 GHz search and its window follow,
-* so that the duty loop has settled near 0.5 GHz before it is read. Each search step
+* so that the window is read before the frequency drifts from the value found. Each search step
 * settles 18 ns and reads three cycles (one ring period, so the three output phases weigh
 * equally); a search stops within 0.4% and the script refuses a window more than 1% off. The
 * solver tolerance resolves the frequency to about 0.5% and the duty cycle to about 0.3 point

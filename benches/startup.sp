@@ -3,8 +3,9 @@ cinchclock start-up testbench
 .include macro_fixture.spice
 
 .control
-* The settled frequency is read from 60 ns after release over at least twelve clk_int cycles,
-* whole ring periods, to 74 ns. The solver tolerance resolves it to about 0.5% (design notes).
+* The settled frequency is read from 60 ns after release to 78 ns, over at least twelve clk_int
+* cycles in whole ring periods, which fit down to about 0.7 GHz. The solver tolerance resolves
+* it to about 0.5% (design notes).
 
 * operating point by a 1 us transient from the sources, which every slow sample finds
 optran 0 0 0 1n 1u 0
@@ -13,7 +14,7 @@ save v(pd) v(xdut.clk_int) v(xdut.xcore.p1) v(xdut.xcore.n1)
 
 * release PD with VCTRL at VDD
 stop when time > 2n
-tran 20p 76n
+tran 20p 80n
 alter vpd dc = 0
 delete all
 resume

@@ -14,7 +14,7 @@ def measure() -> dict:
     # Require a ring crossover, then clock edges, then a settled frequency
     crossover = first_crossover(time, table["v(xdut.xcore.p1)"], table["v(xdut.xcore.n1)"], release)
     edge = first_edge_after(time, table["v(xdut.clk_int)"], vdd, release, not_before=crossover)
-    clock = clock_figures(time, table["v(xdut.clk_int)"], vdd, release + 60e-9, time[-1], minimum_cycles=9, multiple=3)
+    clock = clock_figures(time, table["v(xdut.clk_int)"], vdd, release + 60e-9, time[-1], minimum_cycles=12, multiple=3)
     return {"f_ghz": clock.frequency * 1e-9, "first_edge_ns": (edge - release) * 1e9}
 
 

@@ -243,7 +243,7 @@ The clean-clone CI of commit 8e9223c used 656 CPU-minutes. Lab runs of the macro
 KLU at reltol 1e-3 stayed within 0.02% of the reference in frequency at slow and fast too, but lost more operating points (previous note). The macro configuration now runs reltol 1e-3 with the sparse solver and `noopalter`, so the frequency figures resolve to about 0.5% and the duty cycle to about 0.3 point, as each deck says. The drawn core's own configuration keeps reltol 1e-4. The other savings came from the benches:
 - The transient operating point runs 1 us instead of 2 us; IREF, the slowest parked node, is within 0.1 mV of its 2 us value.
 - The duty and supply benches search 1.0 GHz on clk_int from 100 ns after release, while the sequencer counts, and read CLK_OUT once READY is high. The 0.5 GHz search follows READY and is read at once, because a 0.5 GHz value found during the count had drifted by the time its window came (attempt 2 below). A search begun 30 ns after release wandered between 0.44 and 1.3 GHz in sample 1, because the clock had not settled, so the first reading is taken at 100 ns. Each search step is limited to 0.15 V, because near the clamp at fast two readings barely differ and the secant step ran to the 0.2 V stop.
-- The windows hold twelve cycles, whole ring periods, at the lowest frequency that each has at any corner, instead of running to fixed ends: the floor of span and function 145 ns after the step instead of 200 ns, the start-up record 74 ns instead of 92 ns, the linearity sweep up to 1.0 GHz instead of 1.1 GHz.
+- The windows hold twelve cycles, whole ring periods, at the lowest frequency that each has at any corner, instead of running to fixed ends: the floor of span and function 145 ns after the step instead of 200 ns, the start-up record 78 ns instead of 92 ns (76 ns in the clean-clone CI run of commit 8c79d67, where the start-up script also accepted nine cycles; it needs twelve again, as the windows of the first cut were made to hold at least ten, and the 30 slow samples then read 1.103 to 1.242 GHz in signoff sim at slow), the linearity sweep up to 1.0 GHz instead of 1.1 GHz.
 - Every deck saves only the nodes that its script and its control block read.
 - The power-down rows at typical no longer run the deck's own phase twice.
 - The core bench's limit step is 20 ps instead of 5 ps (ratio 2.9995 at slow, signoff sim core at slow, this revision, as before).
