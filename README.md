@@ -66,7 +66,7 @@ The figures below come from the clean-clone CI run of commit 8c79d67 (section CI
 | Settling within 2% after PD falls, VCTRL = 0.3 V and VDD | at most 150 ns | typical 86.0 and 33.8 ns; slow 99.1 and 44.3 ns; fast no figure | wake, every corner |
 | Power-down current | at most 5 uA | typical 0.161 uA, slow 0.120 uA, fast 1.548 uA | pd, every corner |
 | Last CLK_OUT pulse after PD rises, as a share of the pulses before; runts after it | at least 90% (own row); 0 | 100.1 to 100.2% at phases 0.1, 0.45 and 0.8 of a period; no runt | pd, typical |
-| Start-up at VCTRL = VDD over 30 mismatch samples | at least 1.0 GHz | 1.104 to 1.242 GHz; 1.103 to 1.242 GHz with the record 4 ns longer after that run (signoff sim at slow, commit after 8c79d67) | startup, slow, extracted core |
+| Start-up at VCTRL = VDD over 30 mismatch samples | at least 1.0 GHz | 1.104 to 1.242 GHz; 1.103 to 1.242 GHz with the record 4 ns longer after that run (signoff sim at slow, commit 5a22e47) | startup, slow, extracted core |
 | Active supply current at 1.0 GHz | at most 3 mA | 2.887 mA at 1.000 GHz | supply, typical |
 | Frequency pushing from a 5% VDD step at 1.0 GHz | at most 30%/V (own row) | 30.3%/V | supply, typical |
 | CLK_OUT over ring frequency | 2.97 to 3.03 | at VCTRL = VDD 2.9999 typical, 2.9999 slow, 3.0003 fast; at 0.3 V 3.0111, 3.0095 and 3.0002 | function, every corner |
