@@ -13,7 +13,7 @@ VDD ?= 1.08
 TEMP ?= -40
 SAMPLES ?= 10
 
-.PHONY: build typ corners mc wake test signoff clean layout pex model datasheet picture
+.PHONY: build typ corners mc wake test signoff clean layout pex model datasheet picture sequencer flow
 
 build: $(NETLISTS) $(COSIM) build/layout/vco_core.gds
 
@@ -63,9 +63,22 @@ pex: build build/layout/vco_core.gds
 	signoff run $(CORE_CONFIG)
 	signoff sim $(SIGNOFF_CONFIG) span duty function --corner typ,slow,fast --samples 0
 
-model datasheet:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# fit the Python model at each corner and compare it with the macro
+model: build
+	signoff sim $(SIGNOFF_CONFIG) model --corner typ,slow,fast
+	python3 -m cinchclock.model_report build/signoff/cinchclock.sim.model/spec/model
+
+# draw the datasheet plots and write its results table from the sign-off runs
+datasheet:
+	python3 doc/datasheet.py --spec build/signoff/cinchclock/spec --core-spec build/signoff/cinchclock_core/spec
+
+# run the wake sequencer's self-checking bench and reset test in Icarus
+sequencer:
+	bash rtl/tb/run_sequencer.sh
+
+# run the wake sequencer through ORFS and time it at the slow and fast corners
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build

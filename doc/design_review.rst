@@ -124,7 +124,7 @@ The landed first cut was run on a fresh clone and its output path was probed on 
      - high
      - Two gain stages ahead of each steering pair.
      - core_ratio on the extracted core (core_function row); the crossing probe prints sum minus 1.5 I0
-     - yes; core_function is met at every corner; a bench that prints each Gm cell's output step is not built (signoff/pending, block_benches)
+     - yes; core_function is met at every corner; the gm_step bench prints each active Gm cell's step at VCTRL = VDD on the extracted core: 46% of I0 at typical and 18% at fast, so the cells do not limit fully at the top (output_path_rules in signoff/pending)
    * - FC-3
      - clk_int stopped at fast, -40 C and VCTRL = VDD.
      - high
@@ -204,7 +204,7 @@ Review of the revised output path
      - high
      - rsil summing loads of 1.8 kOhm in the combiner.
      - a decision-signal block bench
-     - the crossing probe prints the decision signal; a pole or edge-rate bench per block is not built (signoff/pending, block_benches)
+     - yes; the path_poles bench gives the sum node's pole at 1.87 GHz at typical, and a, b and the converter's first stage at 1.99 and 1.85 GHz, under twice the top frequency (output_path_rules in signoff/pending)
    * - OP-4
      - Drains that follow VDD push the frequency with the supply.
      - medium

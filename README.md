@@ -30,7 +30,7 @@ The leaf cells are xschem schematics under `xschem/`. The ring core is drawn in 
 | vtoi | bottom-sensed VCTRL pair under a clamp from a 20 uA PMOS reference, a 2.5 uA floor, a 1 uA keep-alive and a start-up boost, mirrored by four into the tail diode that sets VBN; a second tail bias, TAILB, from its own diode at 80 uA for the output path and the cascodes |
 | replica_bias | PMOS-input OTA with follower level shifters, a replica half cell and a Miller capacitor with a nulling resistor, which set VBP so that the replica drops the swing of an rsil and PMOS-diode reference; unity-gain 27 to 96 MHz over five corners (stability bench, this revision) |
 | delay_cell | NMOS pair 10u/0.13u, NMOS tail 4u/1u at VBN, PMOS loads 1.4u/0.13u at VBP, park switches with dummies |
-| gm_cell | two gain stages (12u/0.5u and 8u/0.4u pairs) ahead of a steering pair on a tail of two half units (I0 = 125 uA) |
+| gm_cell | two gain stages (12u/0.5u and 8u/0.4u pairs) ahead of a steering pair on a tail of two half units (I0 about 158 uA at typical, gm_step bench) |
 | combiner | sum, dump and reference rsil loads of 1.8 kOhm, and 1.5 I0 from three half units under a replica of the steering device |
 | current_amp | two differential pairs, sum and dump each against the reference, on 3 kOhm rsil loads |
 | i2cmos | resistor-loaded NMOS pre-amp, common-gate fold into NMOS mirrors, current-loaded gain stages with a switched keeper, CMOS clock driver |
@@ -46,9 +46,51 @@ The leaf cells are xschem schematics under `xschem/`. The ring core is drawn in 
 | IREF | analog in | 20 uA sunk into the macro from the bench reference, present whenever VDD is |
 | PD | digital in | high parks the macro, and must be high while VDD and IREF ramp up |
 | CLK_OUT | digital out | gated clock, low until READY and low in power-down |
-| READY | digital out | high once the sequencer has counted 32 edges of clk_div8 after its reset synchroniser, 272 clk_int cycles after release |
+| READY | digital out | high once the sequencer has counted 32 edges of clk_div8 after its reset synchroniser, 268 clk_int cycles after a release from the park |
 
 PD clears READY at once. READY's fall reaches GATE on rising edges of clk_int, so the last CLK_OUT pulse is whole, and only then does the delayed park stop the ring, about 20 ns after PD rises at typical.
+
+## Wake sequencer
+
+The wake sequencer (`rtl/wake_sequencer.sv`) keeps CLK_OUT low after PD falls until the ring has run for a fixed number of cycles. It is clocked by clk_div8, which a ripple divider of three sg13g2_dfrbp_1 toggle flops makes from clk_int. PARKB resets the divider, so after a park clk_div8 rises on the 4th rising edge of clk_int and on every 8th after that.
+
+| Register | Bits | Clock | Cleared at once by | Function |
+|---|---|---|---|---|
+| sync | 2 | rising clk_div8 | PD high | synchronises the release of PD |
+| count | 6 | rising clk_div8 | sync[1] low | counts 32 edges after the release, then holds |
+
+READY is count[5], so it comes from a flop and cannot glitch. After PD falls, sync shifts in ones on the next two rising edges of clk_div8 and releases the counter, and READY rises on the 34th rising edge of clk_div8, the 268th rising edge of clk_int after a park. When PD was high for less than the park delay, the divider keeps its phase and READY rises 265 to 272 clk_int edges after PD falls. PD high clears READY at once, and the next release counts from zero.
+
+READY is retimed into GATE by two sg13g2_dfrbp_1 on rising edges of clk_int, which only the delayed park resets. The clock gate sg13g2_lgcp_1 latches GATE while clk_int is low, so GATE changes while the latch is opaque and CLK_OUT starts and stops with a whole pulse. After a park GATE rises on the 270th rising edge of clk_int and the first CLK_OUT pulse begins on the 271st. When PD rises, GATE falls on the second rising edge of clk_int, and only then does the delayed park stop the ring and reset the divider and the retiming flops.
+
+```
+                   1     2     3        33    34    35
+          ____                                               _______________
+PD            |___________________...__________________...__|
+                    __    __    __       __    __    __       __    __
+clk_div8  _________|  |__|  |__|  ...___|  |__|  |__|  ...___|  |__|  |_____
+                          ________   __________________   __
+released  _______________|        ...                  ...  |_______________
+count     0                     1        31    32         0
+                                               ________   __
+READY     ________________________..._________|        ...  |_______________
+                                                 ______   _____
+GATE      ________________________...___________|      ...     |____________
+                                                  _   _    _
+CLK_OUT   ________________________...____________| |_| ...| |_______________
+```
+
+The CLK_OUT pulses are not drawn to scale, since eight of them fall in each clk_div8 period. In simulation the RTL runs inside the transistor benches through ngspice's d_cosim and a Verilator build. It also has two benches of its own in Icarus, which `make sequencer` runs (`rtl/tb/run_sequencer.sh`):
+- `rtl/tb/wake_sequencer_tb.sv` checks READY against a reference model that counts clk_div8 edges since PD fell, over several clock periods and a jittered clock, releases and PD pulses just before and after clock edges, pulses shorter than a clk_div8 period, PD during the count and a clock that stops high or low and restarts. It prints `failures`.
+- `rtl/tb/wake_sequencer_reset_tb.sv` drives PD high from power-up with the clock stopped low, stopped high and running, and prints `unknown_outputs`, the READY samples that are x or z after reset.
+
+`make flow` (`flow/run.sh`) takes the sequencer through the kit's stock OpenROAD flow (ORFS) on a 96 um by 96 um floorplan, with clk_div8 at 5.0 ns, and times the routed block at the slow and the fast Liberty corner, one at a time, with a 5% derate. It prints the worst setup and hold slack and the sum of router DRC, KLayout DRC (less the chip-level density rules), antenna, slew, capacitance and fanout violations.
+
+## Model
+
+`cinchclock/model.py` is the macro's behavioural model. The output runs at three times the ring, so f_out = 3 / (12 t_d), and the stage delay has a large-signal and a small-signal part, t_d = C_node (kappa V_sw / I_cont + 1 / (G sqrt(I_cont))). The vtoi sets I_cont from VCTRL by a power law near the square law over the IREF floor, under a soft clamp, and the replica holds the swing V_sw. From these the model gives the gain, the linearity, the supply pushing (with the ring's own supply coefficient s_ring), the duty error from the Gm input offsets and the clock gate's skew, the frequency spread over mismatch and an estimate of the period jitter from .noise of one delay cell. The module's docstring gives each equation and each parameter's unit.
+
+The bench `model` (`cinchclock/benches/model.py`) fits the model at each corner to block simulations of the same corner: the vtoi's DC transfer with one balanced delay cell (I_cont, the replica swing, and both again at 5% more supply), the cell's node capacitance and output noise, and the drawn ring, extracted, at five control points with its bias held at the vtoi's and the replica's DC levels. It then runs the whole macro from VCTRL = VDD down to 0.3 V in five held steps and prints `model.error_pct`, the largest error of the model against clk_int, which the row model_agreement holds at every corner. `make model` runs it at the three corners and prints the fitted parameters, the error, the frequency against VCTRL, the spread over 100 model samples and the jitter against frequency. Those long records come from the model only.
 
 ## Results
 
@@ -129,7 +171,7 @@ The core measures 146.8 um by 57.0 um, 8373 um2 (`vco_core.area_um2` of the core
 
 ## Using cinchclock
 
-You need ngspice 45 with XSPICE and its `vlnggen` script, Verilator, xschem, Magic and Netgen, KLayout's Python module in `$PYTHON_EXE` (default `/opt/eda/bin/python3`), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy and scipy, and the project's sign-off tool `signoff`. The testbenches run through `signoff sim`, which supplies the kit's models for each corner.
+You need ngspice 45 with XSPICE and its `vlnggen` script, Verilator, Icarus Verilog, xschem, Magic and Netgen, KLayout (its Python module in `$PYTHON_EXE`, default `/opt/eda/bin/python3`), Yosys, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy and matplotlib, and the project's sign-off tool `signoff`. matplotlib is not on a fresh machine, so `.ci/run` installs it with pip together with numpy, scipy and pytest. The testbenches run through `signoff sim`, which supplies the kit's models for each corner.
 
 Build the netlists and the sequencer library, then run the macro at typical:
 
@@ -144,7 +186,17 @@ Run the tests:
 make test
 ```
 
-Other targets run the same benches elsewhere: `make corners` at the slow and fast corners, `make mc VDD=1.08 TEMP=-40` the mismatch benches at one supply and temperature (`CORNER` and `SAMPLES` can be set too), and `make wake VDD=1.08 TEMP=85` the wake-up bench. `make signoff` runs `signoff run signoff/cinchclock.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. Everything that is not met or not built yet is listed in `signoff/pending`.
+Other targets run the same benches elsewhere: `make corners` at the slow and fast corners, `make mc VDD=1.08 TEMP=-40` the mismatch benches at one supply and temperature (`CORNER` and `SAMPLES` can be set too), and `make wake VDD=1.08 TEMP=85` the wake-up bench. `make signoff` runs `signoff run signoff/cinchclock.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. Everything that is not met yet is listed in `signoff/pending`.
+
+Fit the model at each corner and print its parameters, its error against the macro and its long records, then write the datasheet's table and plots from the last sign-off run:
+
+```
+make model
+make signoff
+make datasheet
+```
+
+`make sequencer` runs the wake sequencer's Icarus benches and `make flow` takes it through the stock OpenROAD flow.
 
 ## CI
 

@@ -273,3 +273,55 @@ The macro rows that wait for READY cost 5 to 7 CPU-minutes a run (README, sectio
 ## Jitter search lost at slow and fast
 
 The jitter deck released the ring at VCTRL = 0.75 V and searched a third of 1.0 GHz on the ring tap from there. At slow the ring ran under 0.17 GHz at that level, its first reading found no period and the secant divided by zero ('argument out of range for divide'); at fast the first step from VDD landed where the curve is flat near the clamp, and the secant ran to -0.61 V (signoff sim jitter at slow and fast, this revision, before the fix). The deck now releases the ring at VDD, reads one period in 24 ns where two do not fit in 12 ns, and limits each step to 0.15 V, as the duty search does. It gives 2.88, 2.27 and 4.37 ps at typical, slow and fast (clean-clone CI run of commit 8c79d67), all over the 2 ps stretch row.
+
+## Model ring from the schematic cells
+
+The first model bench took its ring points from a ring of six schematic delay cells, each loaded by a schematic Gm cell and by the wiring of its net summed from the core's extraction as a capacitance to ground. At typical that ring ran 1.7% slower than the macro at VDD and 7% faster at 0.3 V (lab runs, this revision), so the model missed the macro by up to 5.6% at 0.66 V. The extraction couples each ring net to its complement by 4.3 fF, which the differential swing doubles, and by about 5 fF to the outputs of the Gm pre-stages, which swing against it; a lumped capacitance to ground leaves both out. The ring points now come from the drawn core itself, extracted, with VBN, VBP and TAILB held by sources at the vtoi's and the replica's DC levels and the core released from its park at 1 ns. It settles within one ring period, and at VDD it runs at 1.3092 GHz at typical, where the whole macro settles at 1.3092 GHz 200 ns after its release. The schematic cell still gives the node capacitance C_node and the noise, so a slip in the cell moves the model's C_node and kappa (planted fault "delay cell load", C_node 50.5 to 52.8 fF and kappa 0.497 to 0.476 at typical, signoff sim model in a patched copy), while LVS catches it in the core's sign-off.
+
+## Stage delay law of the model
+
+Three delay laws were fitted to the five ring points at typical (lab fits, this revision):
+- t_d = kappa V_sw C_node / I_cont + t_0 left errors of -2.7 to +5.1%, because the frequency grows only as I_cont to the power 0.75.
+- With the ring's own amplitude in place of V_sw, and the amplitude fitted in ln I_cont, the errors fell to +-1%.
+- Kept: t_d = C_node (kappa V_sw / I_cont + 1 / (G sqrt(I_cont))), a large-signal part and a small-signal part set by the pair's transconductance. It meets the ring points within +-0.7% with two fitted constants.
+
+The vtoi's square law with mobility reduction missed the DC transfer by up to 1% at the clamp's knee. With a free exponent (2.2 at typical) it fits within 0.13% from 0.3 V to VDD at every corner.
+
+## Bias settling after a VCTRL step
+
+The model bench compares the model with the whole macro across the control range, so each of its points must be settled. After a step down from VDD the macro's frequency at 0.3 V was still falling 120 ns later at typical (0.2304 GHz, against 0.2221 GHz on the drawn ring at the same DC bias), and released from the park at 0.3 V it was still rising 300 ns later (0.2202 GHz). The slow node is the vtoi's sense node (ns), which its sub-microampere control current charges with a time constant of about 40 ns at typical, and longer at slow. At VDD, released from a long park (the transient operating point), the macro starts at 1.373 GHz 40 ns after release and settles at 1.309 GHz, within 2% from about 65 ns and within 0.3% from 150 ns, through TAILB and the replica loop's compensation node. For a PLL this slow pole of the VCO's control path, near 4 MHz at the floor, adds phase lag inside a loop bandwidth of a few MHz, and the wake bench's second release, which follows a park of about 60 ns, settles faster than a release from a long park would.
+
+The sweep therefore holds VDD for 100 ns, the next two points for 40 and 80 ns, 0.2 of the range for 100 ns and 0.3 V for 200 ns, and reads each over the end of its hold (12 to 24 ns). With shorter holds the typical and slow runs missed the model by up to 4.3% at the points near the floor, all from the unsettled macro. The deck limits its step to 50 ps, which reads the frequencies within 0.3% of a 20 ps limit in two thirds of the time (lab runs at typical, 188 s against 270 s).
+
+## Model against the macro at fast
+
+At fast the model meets the ring of the whole macro within 1.73%, but clk_int does not follow the ring: released at VDD it drops cycles (0.78 GHz over three cycles at the end of the hold, 0.90 GHz in the window), and after the step to 0.708 V it runs at 0.26 to 0.92 GHz while the ring gives 1.28 GHz (signoff sim model at fast, this revision). These are the converter's sub-rate states after a VCTRL step at fast (design review DC-7) and the decision signal under 150 mV there (rule 2 of the output path). model_agreement reads 82.1% at fast and stays in `signoff/pending`; the fix belongs to the output path, not to the model.
+
+## Planted faults
+
+Each fault is a patch that sign-off applies to a copy of the project, and each is aimed at the shortest check that turns its item:
+
+| Fault | Slip | Caught by | Figure with the fault (run in a patched copy) |
+|---|---|---|---|
+| uncrossed link | the link from cell 6 into cell 1 drawn straight | LVS of the core | the ring nets do not match |
+| delay cell load | the delay cell's loads at 2.8u, the replica's two-finger width, in the schematic only | LVS of the core | 12 load devices at 2.8u against 1.4u in the layout; the model's C_node 52.8 fF and kappa 0.476 against 50.5 fF and 0.497 |
+| replica Miller capacitor | the replica OTA's Miller capacitor 1u by 10u instead of 10u by 10u | replica_stability | 6.4, 8.9 and 13.8 degrees at the floor at typical, slow and fast |
+| READY early | READY decoded as count >= 31 | sequencer_bench | 259 failed checks, READY on clk_div8 edge 33 |
+
+The sequencer fault reruns a bench of under a second, the Miller capacitor three AC runs, and the two LVS faults a netlist comparison each.
+
+## Sequencer through the stock flow
+
+The sequencer (eight flops) goes through the kit's ORFS platform with both Liberty corners, clk_div8 at 5.0 ns and a 5% derate on cells and nets. With a core sized by utilisation the stock power grid stopped with PDN-0185, because its straps need a core about 54 um wide, so the floorplan is fixed at 96 um by 96 um. The platform's fill list holds decap cells, whose Metal1 reaches inside the cell after routing, so the fill uses the plain fill cells. The KLayout deck's density and coverage rules, which apply to a whole chip, are left out of the violation count; every other rule reads 0. The flow extracts one set of parasitics, so both corners use the same SPEF.
+
+## Supply pushing in the model
+
+The first model took the pushing from the vtoi's and the replica's DC transfers at 5% more supply, with the ring's delay law held, and read 13.4%/V at typical against the supply bench's 30.3%/V. The supply bench's figure is settled: with 300 ns instead of 40 ns between the VDD step and its window, the typical run reads 30.27%/V (signoff sim supply in a scratch configuration, this revision). The drawn ring at the 70% point, biased at the DC levels of the raised supply, runs 30.1%/V faster (lab run at typical), although the vtoi's I_cont rises only 0.95% and the replica's swing falls 0.2%. The replica OTA lets VBP rise by 54.8 mV for 60 mV of VDD, so the ring's loads get 5.2 mV more gate drive. The replica holds its own DC swing, but the ring's delay follows its loads' resistance through the whole swing. A run of the ring with VBN held at its nominal level gave 35%/V (model bench at typical, before this change), more than with the whole raised bias; why was not isolated, and VBN also biases the Gm pre-stages in the core. The model therefore takes s_ring from the ring's run at the raised supply with the whole raised bias, less the part that the vtoi's larger current explains, and applies it at every VCTRL.
+
+## Output path against its rules
+
+Three block benches with no row now measure the output path against rules 1, 3 and 4 (signoff sim at typical, and gm_step also at fast, this revision):
+- gm_step runs the extracted core with its bias blocks at VCTRL = VDD and reads each active Gm cell's step in the sum. The cells steer 45.7 to 46.7% of I0 at typical and 18.1 to 18.7% at fast, where the ring's smallest differential amplitude at a tap is 218 and 140 mV. The sum node's own pole (1.87 GHz) would cut a full step to about 77% at 1.56 GHz, so the cells do not limit at the top (rule 1). I0 is 158 uA at typical, not the 125 uA of the first sizing.
+- path_poles drives the real combiner, current_amp and i2cmos from three Gm cells. The small-signal poles of a and b (1.99 GHz) and of the converter's first shunt-feedback stage (1.85 GHz) sit under the 3.1 GHz of rule 3. The stages after it switch, and their 20 to 80% rise times (46 to 172 ps) stay under a third of a 1.53 GHz period.
+- path_offset sweeps one Gm cell's input through the converter's switching point with the duty loop parked. Over 30 typical samples the copies, loads and current_amp give 8.4 mV sigma at a - b (25 mV 3-sigma, under a third of 150 mV), but the whole path to clk_int gives 23.5 mV sigma, because the converter's first stage has a gain of only 0.32 and its later stages' offsets reach a - b three times larger.
+These figures point at the duty misses over mismatch (the converter's offset) and at the sub-rate states at fast (Gm cells that do not limit, a decision signal under 150 mV), which the output path's redesign must close.
