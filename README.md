@@ -94,66 +94,56 @@ The bench `model` (`cinchclock/benches/model.py`) fits the model at each corner 
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 8c79d67 (section CI), with the drawn core extracted (vco_core) and the other blocks from their schematic netlists. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. The macro benches run with reltol 1e-3, which resolves frequencies to about 0.5% and duty cycles to about 0.3 point (design notes, "Solver settings and the time of CI"). Rows that give no figure, or miss, stand in `signoff/pending` with their reason.
+The figures below come from the clean-clone CI run of commit 4465528 (section CI), with the drawn core extracted (vco_core) and the other blocks from their schematic netlists. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. The macro benches run with reltol 1e-3, which resolves frequencies to about 0.5% and duty cycles to about 0.3 point (design notes, "Solver settings and the time of CI"). The datasheet (`doc/datasheet.md`) tables every row from the same run. Rows that give no figure, or miss, stand in `signoff/pending` with their reason.
 
 | Figure | Limit | Measured | Bench, corners, source |
 |---|---|---|---|
 | CLK_OUT frequency at VCTRL = VDD | at least 1.0 GHz | typical 1.346 GHz (-40 C) and 1.287 GHz (85 C); slow 1.176 and 1.064 GHz; fast 1.535 and 1.530 GHz | span, every corner at -40 and 85 C, extracted core |
 | CLK_OUT frequency at VCTRL = 0.3 V | at most 0.5 GHz | typical 0.225 and 0.264 GHz; slow 0.175 and 0.197 GHz; fast 0.280 and 0.384 GHz | span, as above |
-| Linearity over the middle 80% of the span | at most 5% (stretch 3%) | 1.63% | linearity, typical, extracted core |
-| Gain over that band | none | 2.68 GHz/V | linearity, typical |
+| Linearity over the middle 80% of the span | at most 5% (stretch 3%) | 1.63%, gain 2.68 GHz/V | linearity, typical |
 | Duty cycle at 1.0 and 0.5 GHz | 42 to 58% | typical 49.36 to 50.20%; slow 48.58 to 50.30%; fast no figure, the 1.0 GHz window runs at 1.152 GHz | duty, every corner |
-| Duty cycle over 10 typical mismatch samples | 42 to 58% | 40.62 to 57.29%; samples 5, 6, 7 and 8 under 42% (40.62, 41.21, 41.25 and 41.80%, each in its 0.5 GHz window) | duty, 10 samples |
+| Duty cycle over 10 typical mismatch samples | 42 to 58% | 40.62 to 57.29%; samples 5, 6, 7 and 8 under 42% (40.62, 41.21, 41.25 and 41.80%) | duty, 10 samples |
 | First full-swing edge after PD falls, VCTRL = 0.3 V and VDD | at most 20 ns | typical 9.14 and 9.40 ns; slow 11.27 and 11.13 ns; fast no figure, every third cycle runs about 6% slow | wake, every corner |
 | Settling within 2% after PD falls, VCTRL = 0.3 V and VDD | at most 150 ns | typical 86.0 and 33.8 ns; slow 99.1 and 44.3 ns; fast no figure | wake, every corner |
 | Power-down current | at most 5 uA | typical 0.161 uA, slow 0.120 uA, fast 1.548 uA | pd, every corner |
 | Last CLK_OUT pulse after PD rises, as a share of the pulses before; runts after it | at least 90% (own row); 0 | 100.1 to 100.2% at phases 0.1, 0.45 and 0.8 of a period; no runt | pd, typical |
-| Start-up at VCTRL = VDD over 30 mismatch samples | at least 1.0 GHz | 1.104 to 1.242 GHz; 1.103 to 1.242 GHz with the record 4 ns longer after that run (signoff sim at slow, commit 5a22e47) | startup, slow, extracted core |
+| Start-up at VCTRL = VDD over 30 mismatch samples | at least 1.0 GHz | 1.103 to 1.242 GHz | startup, slow |
 | Active supply current at 1.0 GHz | at most 3 mA | 2.887 mA at 1.000 GHz | supply, typical |
 | Frequency pushing from a 5% VDD step at 1.0 GHz | at most 30%/V (own row) | 30.3%/V | supply, typical |
-| CLK_OUT over ring frequency | 2.97 to 3.03 | at VCTRL = VDD 2.9999 typical, 2.9999 slow, 3.0003 fast; at 0.3 V 3.0111, 3.0095 and 3.0002 | function, every corner |
-| Summed Gm current's crossings over ring frequency, core alone | 2.97 to 3.03 | 2.9989 typical, 2.9995 slow, 2.9989 fast | core, extracted core biased by the macro's bias blocks |
+| CLK_OUT over ring frequency, VCTRL = VDD and 0.3 V | 2.97 to 3.03 | 2.9999 and 3.0111 typical, 2.9999 and 3.0095 slow, 3.0003 and 3.0002 fast | function, every corner |
+| Summed Gm current's crossings over ring frequency, core alone | 2.97 to 3.03 | 2.9989 typical, 2.9995 slow, 2.9989 fast | core, extracted core |
 | Replica loop phase margin, floor and top | at least 45 degrees | 74.2 and 80.4 typical, 69.1 and 69.7 slow, 65.3 and 82.0 fast | stability, every corner |
 | Duty loop: overshoot after a 12 mV offset step | at most 20% (own row) | 7.36% | duty_loop_step, typical |
 | Supply ramp under PD, then release: CLK_OUT edges and runts before READY; clk_int cycles to READY | 0, 0; at least 264 (own rows) | 0, 0; 268 | supply_ramp, typical |
-| clk_int edges with the core's tail bias at VSS | 0 (own row) | ten rising edges within 47 ns of release at typical, 64 ns at slow and 35 ns at fast (the run stops there) | stopped_ring, every corner |
+| clk_int edges with the core's tail bias at VSS | 0 (own row) | 23, 16 and 28 rising edges in the 100 ns watched at typical, slow and fast, the first 5.3, 8.0 and 2.5 ns after release | stopped_ring, every corner |
+| Model against the macro's clk_int, VCTRL from 0.3 V to VDD | at most 3% | 1.75% typical, 1.59% slow; 67.2% fast, where clk_int does not follow the ring (the model meets 3 times the ring within 2.73%) | model, every corner, model and extracted core |
+| Sequencer bench failures; unknown outputs after reset | 0; 0 | 0; 0 | sequencer, Icarus |
+| Routed sequencer: worst setup and hold slack at the slow and fast corners with a 5% derate; violations | at least 0 ns; 0 | 1.931 ns and 0.130 ns; 0 | flow, ORFS |
 | Period jitter at 1.0 GHz (stretch) | at most 2 ps | 2.88 ps typical, 2.27 ps slow, 4.37 ps fast, the ring only | jitter, every corner |
 
-In the duty mismatch samples the duty of CLK_OUT repeats a three-cycle pattern, one value for each Gm cell (41.2, 50.5 and 51.6% in sample 6, steady over the 60 ns before its window), so the misses come from the Gm cells' offsets, which the duty loop does not remove.
+In the duty mismatch samples the duty of CLK_OUT repeats a three-cycle pattern, one value for each Gm cell, so the misses come from offsets that the duty loop does not remove. The output-path block benches trace them to the converter: its first stage has a gain of 0.32, and the whole path after the sum has 70 mV 3-sigma offset at a - b (design notes, "Output path against its rules").
 
-### Figures before and after the shorter benches
+The model's parameters and figures at each corner, from the same run (`python3 -m cinchclock.model_report` on its model folder):
 
-Before are the figures of the clean-clone CI run of commit 8e9223c where the design review gives them, and otherwise the README's results of that commit (its own runs of afdf202 and later); after are the figures of the table above. The replica loop's park changed between the two (design notes, "Wake at the floor held by a floating follower"), which moves the wake at the floor by design.
-
-| Figure | Before | After | Note |
+| Parameter or figure | typical | slow | fast |
 |---|---|---|---|
-| span, typical -40 C, VDD and 0.3 V | 1.347, 0.224 GHz | 1.346, 0.225 GHz | |
-| span, typical 85 C | 1.286, 0.261 GHz | 1.287, 0.264 GHz | |
-| span, slow -40 C | 1.176, 0.174 GHz | 1.176, 0.175 GHz | |
-| span, slow 85 C | 1.063, 0.191 GHz | 1.064, 0.197 GHz | the floor is still falling 140 ns after the step there (0.203 GHz at 75 ns, 0.186 GHz at 137 ns), and the new window ends at 145 ns instead of 200 ns; the higher reading lies on the safe side of a maximum |
-| span, fast -40 C | 1.536, 0.279 GHz | 1.535, 0.280 GHz | |
-| span, fast 85 C | 1.531, 0.384 GHz | 1.530, 0.384 GHz | |
-| linearity, gain | 1.69%, 2.73 GHz/V | 1.63%, 2.68 GHz/V | before is from commit afdf202, ahead of the vtoi change of commit 26aac2d (shorter upper VCTRL device), which was not rerun on this bench; the sweep now stops at 1.0 GHz, above the 0.95 GHz top of the fitted band |
-| duty, typical | 49.4 to 50.2% | 49.36 to 50.20% | |
-| duty, slow | 48.6 to 50.3% | 48.58 to 50.30% | |
-| duty, fast | 1.0 GHz window at 1.0203 GHz, refused | at 1.1517 GHz, refused | the converter's sub-rate states after VCTRL steps (design review DC-7) |
-| duty, 10 typical samples | 40.2% in sample 5; 43.2 to 55.2% in 1, 2, 4, 6, 8, 10; no figure in 3, 7, 9 | 40.62 to 57.29%, every sample with a figure | samples 6 and 8 read 41.2 and 41.8%, under the earlier range; their patterns are steady over 60 ns before the window, and the deck at reltol 1e-4 reads samples 1 to 6 within 0.05 point (design notes, "Duty over mismatch after the replica park") |
-| wake, typical, 0.3 V and VDD | 43.1 and 10.1 ns, settle 103.5 and 33.8 ns | 9.14 and 9.40 ns, settle 86.0 and 33.8 ns | the replica loop's park (DC-8) |
-| wake, slow | 11.9 and 12.1 ns, settle 95.3 and 44.0 ns | 11.27 and 11.13 ns, settle 99.1 and 44.3 ns | |
-| pd current, typical, slow, fast | 0.168, 0.125, 1.530 uA | 0.161, 0.120, 1.548 uA | |
-| start-up, 30 slow samples | 1.105 to 1.240 GHz | 1.104 to 1.242 GHz | |
-| active current | 2.87 mA at 0.997 GHz | 2.887 mA at 1.000 GHz | |
-| pushing | 28.8%/V | 30.3%/V | whole ring periods in both windows now; the same deck at reltol 1e-4 reads 30.36%/V (signoff/pending) |
-| function, VDD and 0.3 V | 3.0000 / 2.9997 / 3.0000 and 3.0004 / 3.0009 / 2.9992 (typical / slow / fast, 736b935) | 2.9999 / 2.9999 / 3.0003 and 3.0111 / 3.0095 / 3.0002 | at 0.3 V the ring crossings are counted over 12 output cycles instead of about 30, so the ratio resolves to about 1 in 24 ring crossings there |
-| core ratio | 2.9995 to 3.0017 | 2.9989 to 2.9995 | 20 ps step instead of 5 ps |
-| stability | 74.3/80.5, 69.2/69.8, 65.3/82.0 | 74.2/80.4, 69.1/69.7, 65.3/82.0 | |
-| duty loop step | 7.36% | 7.36% | |
-| supply ramp | 0, 0, 268 | 0, 0, 268 | |
-| jitter | no figure at typical and slow (8e9223c) | 2.88, 2.27, 4.37 ps | the search starts at VDD (DC-9) |
+| I_cont floor and clamp (uA) | 7.64, 84.2 | 6.15, 74.8 | 9.26, 93.1 |
+| replica swing at the clamp (mV) | 260 | 292 | 223 |
+| node capacitance C_node (fF) | 50.5 | 50.6 | 51.2 |
+| kappa | 0.497 | 0.482 | 0.573 |
+| G (mA^0.5/V) | 48.0 | 51.0 | 55.6 |
+| ring supply coefficient s_ring (%/V) | 18.8 | 26.1 | 16.8 |
+| f_out at 0.3 V and VDD (GHz) | 0.222, 1.301 | 0.170, 1.193 | 0.380, 1.511 |
+| VCTRL for 1.0 GHz (V), gain there (GHz/V) | 0.795, 3.08 | 0.949, 3.77 | 0.613, 2.75 |
+| linearity over the middle 80% of the span (%) | 2.21 | 1.79 | 2.60 |
+| pushing at 1.0 GHz (%/V) | 30.2 | 40.9 | 25.4 |
+| duty sigma from the Gm inputs, gate skew (points) | 0.68, -1.92 | 0.57, -3.32 | 1.02, -1.43 |
+| frequency sigma over mismatch at 1.0 GHz (%) | 1.07 | 1.28 | 1.01 |
+| period jitter at 1.0 GHz, estimate (ps) | 2.57 | 2.01 | 4.09 |
 
-The block bench `bias_vtoi` at slow (earlier revision) gives I_cont of 71.8 uA at VCTRL = VDD - 0.1 V and 79.1 uA at VDD, with the lower VCTRL device 81 mV into triode (FC-6 in `signoff/pending`). `make mc VDD=1.08 TEMP=-40 SAMPLES=100` was not run; at this revision's run times (75 s a start-up sample, 445 s a duty sample, section CI) its 200 runs need about 870 CPU-minutes, and it is listed as mc_100 in `signoff/pending`.
+The duty sigma covers the Gm input pairs only, by the kit's mismatch coefficients, and the frequency sigma the VCTRL device, the VBN diode and the ring tails; the converter's offset, which sets the measured duty spread, and the vtoi mirrors are left out. `make mc VDD=1.08 TEMP=-40 SAMPLES=100` was not run; at this revision's run times (76 s a start-up sample, 461 s a duty sample, section CI) its 200 runs need about 900 CPU-minutes, and it is listed as mc_100 in `signoff/pending`.
 
-The main open problems are the converter's clock of its own when the ring stops, its sub-rate states after VCTRL steps at fast, the skew between the three output phases of the drawn core, the duty cycle over mismatch, and the parked operating point, which ngspice still finds only by its transient fallback. The design notes record each, with the attempts made.
+The main open problems are the output path at fast (Gm cells that steer 18% of I0 at the top, sub-rate states of the converter after VCTRL steps, and three output phases of unequal period), the converter's clock of its own when the ring stops, the duty cycle over mismatch, and the parked operating point, which ngspice still finds only by its transient fallback. The design notes record each, with the attempts made.
 
 ## Layout
 
@@ -200,25 +190,28 @@ make datasheet
 
 ## CI
 
-`.ci/run` installs the Python packages, builds the netlists, the sequencer library, the drawn core and its picture, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints the pending list.
+`.ci/run` installs the Python packages (numpy, scipy, pytest and matplotlib), builds the netlists, the sequencer library, the drawn core and its picture, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints the pending list.
 
-The clean-clone run of commit 8c79d67 with an empty HOME took 35.6 minutes on 8 cores and 262 CPU-minutes of user time, and exited 0: SIGNOFF OPEN for the macro (18 of 31 items met, every other one in `signoff/pending`) and SIGNOFF PASS for the core. That is over the aims of 30 minutes and 150 CPU-minutes (ci_time in `signoff/pending`); on a 2-core machine it would take a little over two hours. The clean-clone run of commit 8e9223c took 89 minutes and 656 CPU-minutes. Each ngspice run is single-threaded. A bench's CPU-minutes below are the sum of its runs' times from the deck's writing to the last file of the run, with up to eight runs sharing the eight cores, as the design review counted them; they add up to 264 minutes. Every macro deck limits the time step to 20 ps, and the step that the solver takes is set by its truncation error at reltol 1e-3.
+The clean-clone run of commit 4465528 with an empty HOME took 41.0 minutes on 8 cores and 291 CPU-minutes of user time, and exited 0: SIGNOFF OPEN for the macro (23 of 31 spec items met, every other one in `signoff/pending`, and both of its planted faults caught) and SIGNOFF PASS for the core (DRC, LVS, its row and both of its planted faults). That is over the aims of 30 minutes and 150 CPU-minutes (ci_time in `signoff/pending`); on a 2-core machine it would take about two and a half hours, over the two-hour limit. Each ngspice run is single-threaded. A bench's CPU-minutes below are the sum of its runs' times from the deck's writing to the last file of the run, with up to eight runs sharing the eight cores.
 
-| Bench | Runs | Simulated per run | Saved nodes | CPU-minutes, 8c79d67 | CPU-minutes, 8e9223c |
-|---|---|---|---|---|---|
-| duty | 13 | 445 to 697 ns | 6 | 96.4 | 287 |
-| startup | 30 | 76 ns | 4 | 37.5 | 80 |
-| span | 6 | 356 to 443 ns | 4 | 35.3 | 78 |
-| pd | 5 | 347 to 403 ns | 7 | 27.5 | 64 (6 runs) |
-| wake | 3 | 470 to 519 ns | 7 | 20.4 | 35 |
-| function | 3 | 358 to 413 ns | 6 | 19.1 | 39 |
-| linearity | 1 | 390 ns | 4 | 5.7 | 12 |
-| supply | 1 | 325 ns | 6 | 5.6 | 19 |
-| jitter | 3 | 162 to 282 ns, and one .noise | 3 | 5.3 | 24 |
-| supply_ramp | 1 | 374 ns | 5 | 4.6 | 9 |
-| stopped_ring | 3 | 102 ns | 5 | 3.2 | not built |
-| core (core configuration) | 3 | 70 ns | 4 | 1.8 | not given |
-| duty_loop_step | 1 | 450 ns | 3 | 1.5 | 2 |
-| stability | 3 | two AC sweeps | 2 (loop gain) | 0.3 | 0.4 |
+| Bench | Runs | Simulated per run | CPU-minutes, 4465528 | CPU-minutes, 8c79d67 |
+|---|---|---|---|---|
+| duty | 13 | 445 to 697 ns | 99.9 | 96.4 |
+| startup | 30 | 80 ns | 38.2 | 37.5 |
+| span | 6 | 356 to 443 ns | 38.2 | 35.3 |
+| pd | 5 | 347 to 403 ns | 26.7 | 27.5 |
+| wake | 3 | 470 to 519 ns | 21.8 | 20.4 |
+| model | 3 | block runs and a 452 ns macro sweep | 21.2 | not built |
+| function | 3 | 358 to 413 ns | 19.3 | 19.1 |
+| linearity | 1 | 390 ns | 6.3 | 5.7 |
+| supply | 1 | 325 ns | 5.7 | 5.6 |
+| jitter | 3 | 162 to 282 ns, and one .noise | 5.4 | 5.3 |
+| supply_ramp | 1 | 374 ns | 4.4 | 4.6 |
+| stopped_ring | 3 | 102 ns | 3.0 | 3.2 |
+| core (core configuration) | 3 | 70 ns | 1.7 | 1.8 |
+| duty_loop_step | 1 | 450 ns | 1.4 | 1.5 |
+| flow | 1 | ORFS on two cores | 1.0 (wall) | not built |
+| stability | 3 | two AC sweeps | 0.4 | 0.3 |
+| sequencer | 1 | Icarus | under 0.1 | not built |
 
-Each run also pays for its operating point, a 1 us transient of the parked macro that ngspice solves twice when the co-simulated sequencer is present (15 to 30 s of CPU time). The runs that wait for READY take 5 to 7 CPU-minutes each, and the duty bench and its ten mismatch samples remain the largest share. The design review, the design notes and the crossings are under `doc/`.
+The four planted faults took 12 s together. Each macro run also pays for its operating point, a 1 us transient of the parked macro that ngspice solves twice when the co-simulated sequencer is present (15 to 30 s of CPU time). The runs that wait for READY take 5 to 7 CPU-minutes each, and the duty bench and its ten mismatch samples remain the largest share. The design review, the design notes and the crossings are under `doc/`.
