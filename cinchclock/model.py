@@ -49,8 +49,9 @@ Further figures follow from the same parameters:
   tail, of which the ring averages six:
       (sigma_f / f)^2 = (d ln f / d ln I)^2 ((g_c sigma_c)^2 + (g_t sigma_d)^2
                         + (g_t sigma_t)^2 / 6)
-  with g = d ln I / d V_GS of each device. The vtoi mirrors and the replica
-  are left out;
+  with g = d ln I / d V_GS of each device, each term taken together with the
+  device's current-factor mismatch. The vtoi mirrors and the replica are left
+  out;
 - period jitter: each output period spans four ring transitions, each adding
   the cell's integrated output noise v_n over the ring's slope,
       sigma_T = sqrt(4) v_n / S_ring
