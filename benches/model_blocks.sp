@@ -103,8 +103,6 @@ foreach level $levels
   let balance = v(outp)
   alter vcm dc = $&balance
   op
-  let tail = vcell#branch
-  echo "cell_current $level $&tail"
   let bias_n = v(vbn)
   let bias_p = v(vbp)
   let bias_t = v(tailb)

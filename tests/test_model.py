@@ -163,7 +163,7 @@ def write_ring(folder, name, stop):
 
 def test_ring_point_reads_a_known_ring(tmp_path):
     write_ring(tmp_path, "0.5", 60e-9)
-    point = bench.ring_point(tmp_path, "0.5", 1.2)
+    point = bench.ring_point(tmp_path, "0.5", 0.5, 1.2)
     assert point["ring_hz"] == pytest.approx(1.0e8, rel=1e-4)
     assert point["amplitude_v"] == pytest.approx(0.4, rel=1e-3)
     # a sine of 0.4 V peak to peak crosses zero at 2 pi f times 0.2 V
@@ -174,9 +174,9 @@ def test_ring_point_reads_a_known_ring(tmp_path):
 def test_ring_point_fails_on_a_short_or_missing_record(tmp_path):
     write_ring(tmp_path, "0.6", 25e-9)
     with pytest.raises(MeasurementError):
-        bench.ring_point(tmp_path, "0.6", 1.2)
+        bench.ring_point(tmp_path, "0.6", 0.6, 1.2)
     with pytest.raises(MeasurementError):
-        bench.ring_point(tmp_path, "0.7", 1.2)
+        bench.ring_point(tmp_path, "0.7", 0.7, 1.2)
 
 
 def test_ring_supply_coefficient_adds_to_the_pushing():

@@ -12,6 +12,11 @@ from cinchclock.waveform import crossings
 from cinchclock.wrdata import read_wrdata
 
 
+def say(text: str) -> None:
+    """Report progress on stderr, which signoff keeps apart from the figures."""
+    print(text, file=sys.stderr, flush=True)
+
+
 def run_folder() -> Path:
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:

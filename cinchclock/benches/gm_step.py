@@ -1,10 +1,8 @@
 """Gm cell output steps at the top frequency."""
 
-import sys
-
 import numpy as np
 
-from cinchclock.benches.common import main, record, supply
+from cinchclock.benches.common import main, record, supply, say
 from cinchclock.errors import MeasurementError
 from cinchclock.waveform import crossings
 
@@ -12,9 +10,6 @@ WINDOW = 20e-9
 CELLS = {1: ("v(xcore.p1)", "v(xcore.n1)"), 3: ("v(xcore.n3)", "v(xcore.p3)"), 5: ("v(xcore.p5)", "v(xcore.n5)")}
 MINIMUM_TRANSITIONS = 4
 
-
-def say(text: str) -> None:
-    print(text, file=sys.stderr, flush=True)
 
 
 def transitions(time, summed):

@@ -2,17 +2,16 @@
 
 import json
 import os
-from dataclasses import replace
 import re
 import subprocess
-import sys
+from dataclasses import replace
 from collections import defaultdict
 from pathlib import Path
 
 import numpy as np
 
 from cinchclock import model as vco
-from cinchclock.benches.common import main, run_folder, supply
+from cinchclock.benches.common import main, run_folder, supply, say
 from cinchclock.clock import clock_figures
 from cinchclock.errors import MeasurementError
 from cinchclock.waveform import crossings, window_average
@@ -49,9 +48,6 @@ RING_POINTS = 5
 MODEL_SAMPLES = 100
 MODEL_SEED = 1
 
-
-def say(text: str) -> None:
-    print(text, file=sys.stderr, flush=True)
 
 
 def environment(name: str) -> str:
@@ -167,14 +163,14 @@ def echoed(log: str, tag: str) -> dict[float, float]:
     return found
 
 
-def ring_point(folder: Path, level: str, vdd: float) -> dict:
+def ring_point(folder: Path, name: str, vctrl: float, vdd: float) -> dict:
     """Frequency, amplitude and slope of the ring tap after its first period."""
-    table = read_wrdata(folder / f"ring_{level}", required=["v(xcore.p1)", "v(xcore.n1)", "i(vcell)", "v(rep)"])
+    table = read_wrdata(folder / f"ring_{name}", required=["v(xcore.p1)", "v(xcore.n1)", "i(vcell)", "v(rep)"])
     time = table.scale
     tap = table["v(xcore.p1)"] - table["v(xcore.n1)"]
     edges = crossings(time, tap, 0.0, "rising")
     if edges.size < 4:
-        raise MeasurementError(f"ring at VCTRL = {level} V: {edges.size} rising crossings, at least 4 needed")
+        raise MeasurementError(f"ring run {name}: {edges.size} rising crossings, at least 4 needed")
 
     # Skip the start from the park
     start = edges[1]
@@ -184,7 +180,7 @@ def ring_point(folder: Path, level: str, vdd: float) -> dict:
     both = both[both >= start]
     slope = np.abs(np.interp(both, time, np.gradient(tap, time)))
     return {
-        "vctrl_v": float(level) if level != "raised" else float("nan"),
+        "vctrl_v": vctrl,
         "ring_hz": 1.0 / period,
         "amplitude_v": float(np.max(tap[late]) - np.min(tap[late])),
         "slope_v_per_s": float(np.mean(slope)),
@@ -274,7 +270,7 @@ def measure() -> dict:
     ring_names = sorted(path.name[5:] for path in folder.glob("ring_*") if path.name != "ring_raised")
     if len(ring_names) != RING_POINTS:
         raise MeasurementError(f"{len(ring_names)} ring records, {RING_POINTS} expected")
-    points = sorted((ring_point(folder, name, vdd) for name in ring_names), key=lambda p: p["vctrl_v"])
+    points = sorted((ring_point(folder, name, float(name), vdd) for name in ring_names), key=lambda p: p["vctrl_v"])
 
     # Fit the vtoi, the replica and the ring
     control, current, swing, vbn = transfer(folder, "transfer.txt", vdd)
@@ -291,7 +287,7 @@ def measure() -> dict:
     raised_control, raised_current, _, _ = transfer(folder, "transfer_raised.txt", 1.05 * vdd)
     raised = model.at_supply(1.05 * vdd, vco.fit_control_law(raised_control, raised_current))
     upper = points[3]
-    raised_ring = ring_point(folder, "raised", 1.05 * vdd)
+    raised_ring = ring_point(folder, "raised", upper["vctrl_v"], 1.05 * vdd)
     whole = raised_ring["ring_hz"] / upper["ring_hz"]
     current_part = raised.frequency(upper["vctrl_v"]) / model.frequency(upper["vctrl_v"])
     ring = replace(ring, supply_coefficient_per_v=float((whole / current_part - 1.0) / (0.05 * vdd)))

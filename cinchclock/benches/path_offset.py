@@ -1,10 +1,8 @@
 """Output path offset after the sum."""
 
-import sys
-
 import numpy as np
 
-from cinchclock.benches.common import main, record, supply
+from cinchclock.benches.common import main, record, supply, say
 from cinchclock.errors import MeasurementError
 from cinchclock.waveform import crossings
 
@@ -14,9 +12,6 @@ EDGES = {"rise": True, "fall": False}
 FIT_WINDOW = 0.03
 MINIMUM_FIT_POINTS = 5
 
-
-def say(text: str) -> None:
-    print(text, file=sys.stderr, flush=True)
 
 
 def single_crossing(scale, signal, level, what) -> float:

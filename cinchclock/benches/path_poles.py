@@ -1,10 +1,8 @@
 """Output path poles and edge rates after the sum."""
 
-import sys
-
 import numpy as np
 
-from cinchclock.benches.common import main, record
+from cinchclock.benches.common import main, record, say
 from cinchclock.errors import MeasurementError
 from cinchclock.waveform import crossings
 
@@ -42,9 +40,6 @@ EDGES = {
     "clk_int": ("v(clk_int)", None),
 }
 
-
-def say(text: str) -> None:
-    print(text, file=sys.stderr, flush=True)
 
 
 def corner_frequency(frequency, transfer) -> float:
