@@ -38,6 +38,11 @@ xwb b 0 cparasitic c=3f
 * The ratio is read from 24 crossings over eight ring periods; the 20 ps step resolves it to
 * about 0.1%.
 set num_threads=1
+
+* operating point by Newton, falling back to a 1 us transient from the sources, because the
+* default transient fallback loses the parked operating point of the tiled core at slow
+optran 1 1 1 1n 1u 0
+
 save v(sum) v(ref) v(xcore.p1) v(xcore.n1)
 tran 20p 70n
 

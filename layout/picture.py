@@ -27,7 +27,8 @@ view.max_hier()
 for node in view.each_layer():
     node.visible = (node.source_layer, node.source_datatype) in layers
 
-# write it
+# write it 1400 pixels wide, with the layout's own aspect ratio
+box = view.active_cellview().cell.dbbox()
 view.zoom_fit()
-view.save_image(str(png), 1400, 640)
+view.save_image(str(png), 1400, round(1400 * box.height() / box.width()) + 40)
 print(f"wrote {png} ({png.stat().st_size // 1024} kB)")

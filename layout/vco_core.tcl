@@ -254,20 +254,72 @@ proc delay_cell {} {
     rect nwell [expr {$D(xvdd) - 0.5}] [expr {$yl + [geo pl dy1] - 0.31}] $D(width) $D(vdd)
 }
 
-# ---------------------------------------------------------------- Gm cell
+# ---------------------------------------------------------------- Gm tile
 
-# Local frame: x as in the delay cell below, y = 0 on the VDD rail, the VSS rail at G(vss).
-# Three pair rows side by side, S3 S2 S1, with S1 over the delay cell's outputs. The unit tails
-# sit in the shared array and reach the cell through td.
+# Local frame: x as in the delay cell below, y = 0 on the VDD rail, rising away from the ring.
+# Three pair rows side by side, S3 S2 S1, with S1 over the delay cell's outputs, then the VSS
+# rail and the tile's own tail row beyond it. The levels below the PMOS row follow the device
+# heights (gm_levels), so that a resized device needs only its line in make_devices.
 array set G {
-    pbase 1.8  t1 0.75  t2 1.35  vbp 4.42  parkb 5.02  gt1 5.05  gt2 5.65  nbase 6.1
-    da 7.0  db 7.6  src1 12.36  src2 10.36  src3 9.36  tbase 13.2  vbn 12.98  parkb2 13.58  cs 13.8  td 14.6  vss 15.8
+    pbase 1.8  t1 0.75  t2 1.35  left -17.15  width 28.3
     s1x 2.03  s2x -6.92  s3x -14.80  s1p 1.58  s2p 1.48  s3p 1.28
     xn 1.81  xp 2.41  yn -7.22  yp -6.62  exit -15.6  corr 10.36
     xpu1 3.3  xl1 4.7  xvbp1 5.6  xl2 6.5  xpu2 7.9
     xpu3 -5.0  xl3 -3.7  xvbp3 -2.8  xl4 -1.9  xpu4 -0.6
     xmt1 6.2  xvbn1 2.95  xmt2 -2.9  xvbn2 -0.9  xsw -11.6  xsw2 -9.98
 }
+
+# Tail row: dummy, unit, combiner unit, unit, dummy, centred on T(center), sources on the VSS
+# rail; the other entries are heights above the rail.
+array set T {center -3.0  gap 0.5  rail 0.75  td 1.6  rtd 3.0  over 0.55}
+
+# Sum and dump cross every tile on metal 5, apart and clear of the metal 4 bias lines, because
+# they swing in antiphase and coupling between them counts twice.
+array set B {xs -15.95  xd -16.55  apart 4.0}
+
+# find the centre of a placed device's gate contact, and a device's diffusion height
+proc gate_y {key y} { expr {$y + ([geo $key gy1] + [geo $key gy2]) / 2.0} }
+proc height {key} { expr {[geo $key dy2] - [geo $key dy1]} }
+
+proc gm_levels {} {
+    global G T B
+
+    # stack the rows from the PMOS gates out to the VSS rail
+    set top 0
+    set gates {}
+    foreach key {gl1 gl3 gpu} {
+        set top [expr {max($top, $G(pbase) + [height $key])}]
+        lappend gates [gate_y $key [base $key $G(pbase)]]
+    }
+    set G(vbp) [tcl::mathfunc::max {*}$gates]
+    set G(well) [expr {$top + 0.4}]
+    set G(parkb) [expr {$G(vbp) + 0.6}]
+    set G(gt1) [expr {$G(vbp) + 0.63}]
+    set G(gt2) [expr {$G(gt1) + 0.6}]
+    set G(nbase) [expr {$G(gt2) + 0.45}]
+    set G(da) [expr {$G(nbase) + 0.9}]
+    set G(db) [expr {$G(da) + 0.6}]
+    foreach k {1 2 3} { set G(src$k) [expr {$G(nbase) + [height g$k] + 0.26}] }
+    set G(tbase) [expr {max($G(src1), $G(src2), $G(src3)) + 0.84}]
+    set G(vbn) [expr {$G(tbase) - 0.22}]
+    set G(parkb2) [expr {$G(tbase) + 0.38}]
+    set G(cs) [expr {$G(tbase) + 0.6}]
+    set G(td) [expr {$G(tbase) + 1.4}]
+    set G(vss) [expr {$G(tbase) + 2.6}]
+
+    # set the tail row and the tracks over it
+    set T(pitch) [expr {[geo ar dx2] - [geo ar dx1] + $T(gap)}]
+    set T(y) [base ar [expr {$G(vss) + $T(rail)}]]
+    set T(ytd) [expr {$G(vss) + $T(td)}]
+    set T(yrtd) [expr {$G(vss) + $T(rtd)}]
+    set T(yiref) [expr {$T(y) + [geo ar gy2] + $T(over)}]
+    set middle [expr {($G(parkb) + $G(vbn)) / 2.0}]
+    set B(sum) [expr {$middle - $B(apart) / 2.0}]
+    set B(dump) [expr {$middle + $B(apart) / 2.0}]
+}
+
+# find the centre of tail k, 0 to 4 from the left
+proc tail_x {k} { global T; expr {$T(center) + ($k - 2) * $T(pitch)} }
 
 # draw one pair row, dummy A B B A dummy, A on gate track gt2 and drain track da
 proc gm_pair {key x0 pitch ybase xa xb xsrc} {
@@ -298,7 +350,7 @@ proc gm_pair {key x0 pitch ybase xa xb xsrc} {
 }
 
 proc gm_cell {} {
-    global G D
+    global G D T B
     load vco_gm
 
     # place the input stage S1: A = XM1 (inp, xn), B = XM2 (inn, xp)
@@ -349,17 +401,16 @@ proc gm_cell {} {
     hw m2 $G(yp) [col gpu $G(xpu4) 0] $G(t1)
 
     # tie the load gates to VBP
-    set yg1 [expr {$yl1 + ([geo gl1 gy1] + [geo gl1 gy2]) / 2.0}]
-    hw m1 $G(xl1) $G(xl2) $yg1 0.16
-    stack $G(xvbp1) $G(vbp) 1 4
-    set yg3 [expr {$yl3 + ([geo gl3 gy1] + [geo gl3 gy2]) / 2.0}]
-    hw m1 $G(xl3) $G(xl4) $yg3 0.16
-    stack $G(xvbp3) $yg3 1 3
-    vw m3 $G(xvbp3) $yg3 $G(vbp)
-    via 3 $G(xvbp3) $G(vbp)
+    foreach {key left right xv y} [list gl1 $G(xl1) $G(xl2) $G(xvbp1) $yl1 gl3 $G(xl3) $G(xl4) $G(xvbp3) $yl3] {
+        set yg [gate_y $key $y]
+        hw m1 $left $right $yg 0.16
+        stack $xv $yg 1 3
+        vw m3 $xv $yg $G(vbp)
+        via 3 $xv $G(vbp)
+    }
 
     # tie the pull-up gates to PARKB
-    set ygu [expr {$yu + ([geo gpu gy1] + [geo gpu gy2]) / 2.0}]
+    set ygu [gate_y gpu $yu]
     foreach x [list $G(xpu1) $G(xpu2) $G(xpu3) $G(xpu4)] {
         vw m1 $x [expr {$ygu + 0.08}] [expr {$ygu + 0.4}]
         stack $x [expr {$ygu + 0.4}] 1 3
@@ -369,7 +420,7 @@ proc gm_cell {} {
 
     # place the tails XMt1 and XMt2 and join them to the pair sources
     set yt [base gt1 $G(tbase)]
-    set ytg [expr {$yt + ([geo gt1 gy1] + [geo gt1 gy2]) / 2.0}]
+    set ytg [gate_y gt1 $yt]
     set ytd [expr {$yt + ([geo gt1 cy1] + [geo gt1 cy2]) / 2.0}]
     put gt1 $G(xmt1) $yt
     put gt2 $G(xmt2) $yt
@@ -394,7 +445,6 @@ proc gm_cell {} {
     foreach k {0 2 4} { via 1 [col gsw $G(xsw) $k] $G(cs) }
     foreach k {1 3} { via 1 [col gsw $G(xsw) $k] $G(td) }
     hw m2 [col gsw $G(xsw) 0] [col gsw $G(xsw) 4] $G(cs)
-    hw m2 $G(exit) [col gsw $G(xsw) 3] $G(td)
     vw m2 $G(xsw) $G(cs) $G(src3)
     via 1 $G(xsw) $G(src3)
     hw m1 [col gsw $G(xsw) 0] $G(xsw2) $ytg 0.16
@@ -402,20 +452,85 @@ proc gm_cell {} {
     vw m3 $G(xsw2) $ytg $G(parkb2)
     via 3 $G(xsw2) $G(parkb2)
 
+    # place the tail row across the VSS rail
+    foreach k {0 1 2 3 4} {
+        set x [tail_x $k]
+        put ar $x $T(y)
+        if {$k == 0 || $k == 4} {
+            dummy ar $x $T(y) $G(vss)
+        } else {
+            colwire [col ar $x 1] $G(vss) [expr {$T(y) + [geo ar cy1] + 0.1}]
+        }
+    }
+
+    # join the park switch to the unit drains, so that td stays inside the tile
+    set left [col ar [tail_x 1] 0]
+    set right [col ar [tail_x 3] 0]
+    hw m2 [col gsw $G(xsw) 1] $right $G(td)
+    foreach x [list $left $right] {
+        vw m2 $x $G(td) $T(ytd)
+        via 1 $x $T(ytd)
+    }
+
+    # run the tracks that pass every tile: rtd and iref on metal 2, sum and dump on metal 5
+    set edge [expr {$G(left) + $G(width)}]
+    hw m2 $G(left) $edge $T(yrtd)
+    hw m2 $G(left) $edge $T(yiref)
+    hw m5 $G(left) $edge $B(sum)
+    hw m5 $G(left) $edge $B(dump)
+
     # draw the well
-    rect nwell -5.8 -0.6 8.7 4.6
+    rect nwell -5.8 -0.6 8.7 $G(well)
+}
+
+# Active tiles steer into sum and dump and bias their units and the combiner unit from iref.
+# Dummy tiles tie sum and dump to VDD, their unit gates to VSS, and short the combiner unit.
+proc gm_variant {name active} {
+    global G T B
+    load $name
+    box values 0 0 0 0
+    getcell vco_gm child 0 0 parent 0 0
+
+    # take S3's drains to the buses, or to VDD
+    if {$active} {
+        foreach {track xv bus} [list da $B(xs) sum db $B(xd) dump] {
+            hw m2 $G(exit) $xv $G($track)
+            via 2 $xv $G($track)
+            vw m3 $xv $G($track) $B($bus) 0.38
+            stack $xv $B($bus) 3 5
+        }
+    } else {
+        hw m2 $G(exit) $B(xs) $G(da)
+        hw m2 $G(exit) $B(xs) $G(db)
+        vw m2 $B(xs) $G(db) 0
+        via 1 $B(xs) 0
+    }
+
+    # bias the tail units and the combiner unit, or tie them off
+    set top [expr {$T(y) + [geo ar gy2]}]
+    foreach k {1 2 3} {
+        set x [tail_x $k]
+        if {$active} {
+            vw m1 $x $top $T(yiref)
+            via 1 $x $T(yiref)
+        } elseif {$k == 2} {
+            dummy ar $x $T(y) $G(vss)
+        } else {
+            set xs [col ar $x 1]
+            rect m1 [expr {$xs - 0.3}] [expr {$T(y) + [geo ar cy2] - 0.1}] [expr {$xs + 0.13}] $top
+        }
+    }
+
+    # take the combiner unit's drain to rtd
+    if {$active} { via 1 [col ar [tail_x 2] 0] $T(yrtd) }
 }
 
 # ---------------------------------------------------------------- core
 
-# Ring columns at X(c), the VSS rail between the delay rows at Y(mid). The top row holds cells
-# 1 2 3 from the left, the bottom row cells 6 5 4, turned by 180 degrees so that the inputs face right.
-array set X {0 60.0 1 88.3 2 116.6 turn 10.9}
-array set Y {mid 31.0}
-set Y(gtop) [expr {$Y(mid) + $D(vdd)}]
-set Y(gbot) [expr {$Y(mid) - $D(vdd)}]
-set Y(vtop) [expr {$Y(gtop) + $G(vss)}]
-set Y(vbot) [expr {$Y(gbot) - $G(vss)}]
+# Ring columns at X(c), one tile wide, the VSS rail between the delay rows at Y(mid). The top row
+# holds cells 1 2 3 from the left, the bottom row cells 6 5 4, turned by 180 degrees so that the
+# inputs face right.
+array set X {0 60.0 turn 10.9}
 
 # map a delay-cell or Gm-cell level into the top (1) or bottom (-1) row
 proc dy {row y} { global Y; expr {$Y(mid) + $row * $y} }
@@ -423,14 +538,25 @@ proc gy {row y} { global Y; expr {$row > 0 ? $Y(gtop) + $y : $Y(gbot) - $y} }
 # map a cell-local x into column c
 proc cx {row c x} { global X; expr {$row > 0 ? $X($c) + $x : $X($c) + $X(turn) - $x} }
 
+# set the columns and the rows, the lowest tail row just clear of the loads
+proc core_levels {} {
+    global D G T R X Y
+    foreach c {1 2} { set X($c) [expr {$X(0) + $c * $G(width)}] }
+    set Y(mid) [expr {$R(sum) + $R(clear) + $T(yiref) + $D(vdd)}]
+    set Y(gtop) [expr {$Y(mid) + $D(vdd)}]
+    set Y(gbot) [expr {$Y(mid) - $D(vdd)}]
+    set Y(vtop) [expr {$Y(gtop) + $G(vss)}]
+    set Y(vbot) [expr {$Y(gbot) - $G(vss)}]
+}
+
 proc place_ring {} {
-    global D G X Y
-    foreach c {0 1 2} {
+    global X Y
+    foreach {c top bottom} {0 vco_gm_on vco_gm_off  1 vco_gm_off vco_gm_on  2 vco_gm_on vco_gm_off} {
         box values 0 0 0 0
         getcell vco_delay child 0 0 parent [um $X($c)] [um $Y(mid)]
-        getcell vco_gm child 0 0 parent [um $X($c)] [um $Y(gtop)]
+        getcell $top child 0 0 parent [um $X($c)] [um $Y(gtop)]
         getcell vco_delay 180 child 0 0 parent [um [cx -1 $c 0]] [um $Y(mid)]
-        getcell vco_gm 180 child 0 0 parent [um [cx -1 $c 0]] [um $Y(gbot)]
+        getcell $bottom 180 child 0 0 parent [um [cx -1 $c 0]] [um $Y(gbot)]
     }
 }
 
@@ -495,109 +621,54 @@ proc gm_inputs {} {
     }
 }
 
-# take sum, dump and td onto the metal 4 buses, and tie the dummy cells' sum and dump to VDD
-array set B {sum 6.0  td0 7.2  td1 7.8  td2 8.4  dump 11.8  xs -15.95  xd -16.55  xt -17.15}
-proc gm_outputs {} {
-    global G B
-    foreach {row c active} {1 0 1  1 1 0  1 2 1  -1 2 0  -1 1 1  -1 0 0} {
-        if {$active} {
-            foreach {track xv bus} [list da $B(xs) sum db $B(xd) dump] {
-                hw m2 [cx $row $c $G(exit)] [cx $row $c $xv] [gy $row $G($track)]
-                via 2 [cx $row $c $xv] [gy $row $G($track)]
-                vw m3 [cx $row $c $xv] [gy $row $G($track)] [gy $row $B($bus)] 0.38
-                via 3 [cx $row $c $xv] [gy $row $B($bus)]
-            }
-        } else {
-            hw m2 [cx $row $c $G(exit)] [cx $row $c $B(xs)] [gy $row $G(da)]
-            hw m2 [cx $row $c $G(exit)] [cx $row $c $B(xs)] [gy $row $G(db)]
-            vw m2 [cx $row $c $B(xs)] [gy $row $G(db)] [gy $row 0]
-            via 1 [cx $row $c $B(xs)] [gy $row 0]
+# Both rows' rtd and iref tracks are joined at the left end, where rtd meets the combiner.
+array set J {iref 39.2  rtd 40.4}
+proc tail_joins {} {
+    global G T J
+    set edges [list 1 [cx 1 0 $G(left)] -1 [cx -1 0 [expr {$G(left) + $G(width)}]]]
+    foreach net {iref rtd} {
+        foreach {row edge} $edges {
+            hw m2 $J($net) $edge [gy $row $T(y$net)]
+            via 2 $J($net) [gy $row $T(y$net)]
         }
-        hw m2 [cx $row $c $G(exit)] [cx $row $c $B(xt)] [gy $row $G(td)]
-        via 2 [cx $row $c $B(xt)] [gy $row $G(td)]
-        vw m3 [cx $row $c $B(xt)] [gy $row $G(td)] [gy $row $B(td$c)]
-        via 3 [cx $row $c $B(xt)] [gy $row $B(td$c)]
-    }
-}
-
-# ---------------------------------------------------------------- unit tail array
-
-# Common centroid of the twelve Gm half units (g1 to g6) and the combiner's three (c), in three
-# rows of five between dummies. Units g2, g4 and g6 feed the dummy Gm cells, so their gates are on VSS.
-array set A {
-    x0 3.74  pitch 5.18  y0 10.0  rows 15.0  iref 14.1
-    rows_0 {g4 g3 c g5 g6}  rows_1 {g2 g1 c g1 g2}  rows_2 {g6 g5 c g3 g4}
-    c 2.0  g1 2.6  g2 3.2  g3 3.8  g4 4.4  g5 5.0  g6 5.6
-    xiref 35.1  xc 35.7  xg1 36.3  xg2 36.9  xg3 37.5  xg4 38.1  xg5 38.7  xg6 39.3  xend 42.5
-}
-proc tail_array {} {
-    global A
-    for {set r 0} {$r < 3} {incr r} {
-        set yb [expr {$A(y0) + $r * $A(rows)}]
-        set y [base ar [expr {$yb + 0.75}]]
-        set first {}
-        for {set j 0} {$j < 7} {incr j} {
-            set x [expr {$A(x0) + [geo ar dx2] + $j * $A(pitch)}]
-            put ar $x $y
-            if {$j == 0 || $j == 6} {
-                dummy ar $x $y $yb
-                continue
-            }
-            set unit [lindex $A(rows_$r) [expr {$j - 1}]]
-            colwire [col ar $x 1] $yb [expr {$y + [geo ar cy1] + 0.1}]
-            via 1 [col ar $x 0] [expr {$yb + $A($unit)}]
-            if {![dict exists $first $unit]} { dict set first $unit [col ar $x 0] }
-            if {$unit in {g2 g4 g6}} {
-                rect m1 [expr {[col ar $x 1] - 0.3}] [expr {$y + [geo ar cy2] - 0.1}] \
-                    [expr {[col ar $x 1] + 0.13}] [expr {$y + [geo ar gy2]}]
-            } else {
-                vw m1 $x [expr {$y + [geo ar gy2]}] [expr {$yb + $A(iref)}]
-                via 1 $x [expr {$yb + $A(iref)}]
-                if {![dict exists $first iref]} { dict set first iref $x }
-            }
-        }
-        dict for {net x} $first {
-            set key [expr {$net eq "iref" ? "xiref" : "x$net"}]
-            set yt [expr {$yb + ($net eq "iref" ? $A(iref) : $A($net))}]
-            hw m2 $x $A($key) $yt
-            via 2 $A($key) $yt
-        }
-        tap_rail [expr {$A(x0) - 0.6}] $A(xend) $yb
+        vw m3 $J($net) [gy -1 $T(y$net)] [gy 1 $T(y$net)]
     }
 }
 
 # ---------------------------------------------------------------- combiner and loads
 
-array set C {xsw 31.0  xrp 35.5  base 5.75  rcs 6.3  rtd 7.2  ref 7.8  xref 33.8  xparkb 28.6  xvdd 37.6}
+# Combiner levels are above the bottom VSS rail.
+array set C {xsw 31.0  xrp 35.5  base 0.9  rcs 1.45  rtd 2.35  ref 2.95  xref 33.8  xparkb 28.6  xvdd 37.6}
 proc combiner {} {
-    global C A G
-    set ys [base rs $C(base)]
-    set yr [base rp $C(base)]
+    global C G J Y
+    foreach level {base rcs rtd ref} { set C(y$level) [expr {$Y(vbot) + $C($level)}] }
+    set ys [base rs $C(ybase)]
+    set yr [base rp $C(ybase)]
     put rs $C(xsw) $ys
     put rp $C(xrp) $yr
-    foreach k {0 2 4 6} { via 1 [col rs $C(xsw) $k] $C(rcs) }
-    foreach k {1 3 5} { via 1 [col rs $C(xsw) $k] $C(rtd) }
-    foreach k {1 3} { via 1 [col rp $C(xrp) $k] $C(rcs) }
-    foreach k {0 2} { via 1 [col rp $C(xrp) $k] $C(ref) }
-    hw m2 [col rs $C(xsw) 0] [col rp $C(xrp) 3] $C(rcs)
-    hw m2 [col rs $C(xsw) 1] $A(xc) $C(rtd)
-    via 2 $A(xc) $C(rtd)
-    hw m2 $C(xref) [col rp $C(xrp) 2] $C(ref)
-    via 2 $C(xref) $C(ref)
+    foreach k {0 2 4 6} { via 1 [col rs $C(xsw) $k] $C(yrcs) }
+    foreach k {1 3 5} { via 1 [col rs $C(xsw) $k] $C(yrtd) }
+    foreach k {1 3} { via 1 [col rp $C(xrp) $k] $C(yrcs) }
+    foreach k {0 2} { via 1 [col rp $C(xrp) $k] $C(yref) }
+    hw m2 [col rs $C(xsw) 0] [col rp $C(xrp) 3] $C(yrcs)
+    hw m2 [col rs $C(xsw) 1] $J(rtd) $C(yrtd)
+    via 2 $J(rtd) $C(yrtd)
+    hw m2 $C(xref) [col rp $C(xrp) 2] $C(yref)
+    via 2 $C(xref) $C(yref)
 
     # tie XMsw to PARKB and XMrp to VDD
-    set yg [expr {$ys + ([geo rs gy1] + [geo rs gy2]) / 2.0}]
+    set yg [gate_y rs $ys]
     hw m1 $C(xparkb) [col rs $C(xsw) 0] $yg 0.16
     vw m1 $C(xparkb) $yg [gy -1 $G(parkb2)]
     stack $C(xparkb) [gy -1 $G(parkb2)] 1 4
-    set yg [expr {$yr + ([geo rp gy1] + [geo rp gy2]) / 2.0}]
+    set yg [gate_y rp $yr]
     hw m1 [col rp $C(xrp) 3] $C(xvdd) $yg 0.16
     stack $C(xvdd) $yg 1 4
     set C(yvdd) $yg
 }
 
 # place the rsil loads side by side, sum, ref and dump from the top, VDD on the left
-array set R {xh 147.1  sum 3.6  ref 2.6  dump 1.6  vdd 0.6  len 129.4}
+array set R {xh 147.1  sum 3.6  ref 2.6  dump 1.6  vdd 0.6  len 129.4  clear 2.15}
 proc loads {} {
     global R
     set xc [expr {$R(xh) - $R(len) / 2.0}]
@@ -628,16 +699,16 @@ proc well_rail {x1 x2 y} {
 
 # straps on metal 5 at the right edge, supplies on metal 3 at both edges
 array set S {sum 145.8  vbn 146.5  vbp 147.2  park 147.9  parkb 148.6  dump 149.3
-             vss 145.4  vdd 146.0  lvss 42.2  lvdd 41.6  left 3.0  right 149.8  lines 49.0}
+             vss 145.4  vdd 146.0  lvss 42.2  lvdd 41.6  left 18.0  right 149.8  lines 49.0}
 
 proc core {} {
-    global D G X Y A B C R S
+    global D G X Y B C R S T J
     load vco_core
+    core_levels
     place_ring
     link_wires
     gm_inputs
-    gm_outputs
-    tail_array
+    tail_joins
     combiner
     loads
 
@@ -651,7 +722,6 @@ proc core {} {
         vw m3 $x $Y(vbot) $Y(vtop)
         foreach y [list $Y(vbot) $Y(mid) $Y(vtop)] { stack $x $y 1 3 }
     }
-    for {set r 0} {$r < 3} {incr r} { stack $S(lvss) [expr {$A(y0) + $r * $A(rows)}] 1 3 }
     vw m3 $S(vdd) $Y(gbot) $Y(gtop)
     vw m3 $S(lvdd) $R(vdd) $Y(gtop)
     foreach x [list $S(lvdd) $S(vdd)] {
@@ -683,44 +753,27 @@ proc core {} {
     }
     hw m4 $C(xparkb) $S(lines) [gy -1 $G(parkb2)]
 
-    # run the Gm output buses
-    foreach row {1 -1} {
-        foreach c {0 1 2} {
-            hw m4 $A(xg[expr {$row > 0 ? $c + 1 : 6 - $c}]) [cx $row $c $B(xt)] [gy $row $B(td$c)]
-            via 3 $A(xg[expr {$row > 0 ? $c + 1 : 6 - $c}]) [gy $row $B(td$c)]
+    # carry sum and dump from the row ends down to the loads
+    set ends [list 1 [cx 1 2 [expr {$G(left) + $G(width)}]] -1 [cx -1 2 $G(left)]]
+    foreach net {sum dump} {
+        foreach {row end} $ends {
+            hw m4 $end $S($net) [gy $row $B($net)]
+            via 4 $end [gy $row $B($net)]
+            via 4 $S($net) [gy $row $B($net)]
         }
-    }
-    foreach {net bus} {sum sum dump dump} {
-        foreach row {1 -1} {
-            set x [expr {$row > 0 ? [cx 1 0 $B(x[string index $net 0])] : [cx -1 1 $B(x[string index $net 0])]}]
-            hw m4 $x $S($net) [gy $row $B($bus)]
-            via 4 $S($net) [gy $row $B($bus)]
-        }
-        vw m5 $S($net) $R($net) [gy 1 $B($bus)]
+        vw m5 $S($net) $R($net) [gy 1 $B($net)]
         hw m2 $R(xh) $S($net) $R($net)
         stack $S($net) $R($net) 2 5
     }
     stack $R(xh) $R(ref) 2 4
     hw m4 $C(xref) $R(xh) $R(ref)
-    vw m3 $C(xref) $R(ref) $C(ref)
+    vw m3 $C(xref) $R(ref) $C(yref)
     via 3 $C(xref) $R(ref)
-
-    # join the array rows
-    vw m3 $A(xiref) [expr {$A(y0) + $A(iref)}] [expr {$A(y0) + 2 * $A(rows) + $A(iref)}]
-    vw m3 $A(xc) $C(rtd) [expr {$A(y0) + 2 * $A(rows) + $A(c)}]
-    foreach {k y1 y2} [list 1 [expr {$A(y0) + $A(rows) + $A(g1)}] [gy 1 $B(td0)] \
-                           2 [expr {$A(y0) + $A(rows) + $A(g2)}] [gy 1 $B(td1)] \
-                           3 [expr {$A(y0) + $A(g3)}] [gy 1 $B(td2)] \
-                           4 [gy -1 $B(td2)] [expr {$A(y0) + 2 * $A(rows) + $A(g4)}] \
-                           5 [gy -1 $B(td1)] [expr {$A(y0) + 2 * $A(rows) + $A(g5)}] \
-                           6 [gy -1 $B(td0)] [expr {$A(y0) + 2 * $A(rows) + $A(g6)}]] {
-        vw m3 $A(xg$k) $y1 $y2
-    }
 
     # label the ports
     foreach net {vbn vbp park parkb sum dump} { lab $net metal5 $S($net) [dy 1 0.5] }
     lab ref metal4 [expr {$C(xref) + 1.0}] $R(ref)
-    lab iref metal3 $A(xiref) [expr {$A(y0) + $A(rows) + 7.0}]
+    lab iref metal3 $J(iref) $Y(mid)
     lab vdd metal3 $S(vdd) [dy 1 2.0]
     lab vss metal3 $S(vss) [dy 1 4.5]
 }
@@ -729,9 +782,12 @@ proc core {} {
 
 puts "generating devices"
 make_devices
-puts "drawing the delay cell and the Gm cell"
+gm_levels
+puts "drawing the delay cell and the Gm tile"
 delay_cell
 gm_cell
+gm_variant vco_gm_on 1
+gm_variant vco_gm_off 0
 puts "drawing the core"
 core
 select top cell

@@ -147,7 +147,7 @@ The main open problems are the output path at fast (Gm cells that steer 18% of I
 
 ## Layout
 
-`layout/vco_core.tcl` draws the core (six delay cells, the six Gm cells and the combiner) in Magic with the kit's device generators: the ring folded into two rows, cells 1 to 3 over 6 to 4, so that the crossed link is as short as the others; each differential pair in an ABBA row with dummies at its ends; the Gm tails and the 1.5 I0 half units in one common-centroid array; matched rsil bars for the sum, dump and reference loads. Ports are labelled on metal in the top cell.
+`layout/vco_core.tcl` draws the core (six delay cells, the six Gm cells and the combiner) in Magic with the kit's device generators: the ring folded into two rows, cells 1 to 3 over 6 to 4, so that the crossed link is as short as the others; each differential pair in an ABBA row with dummies at its ends; every Gm cell as the same tile, whose row beyond its VSS rail holds its two tail half units on either side of one of the combiner's three 1.5 I0 half units (a shorted dummy in the dummy tiles), so that each Gm tail node stays inside its tile; sum and dump on metal 5 across all six tiles; matched rsil bars for the sum, dump and reference loads. Ports are labelled on metal in the top cell.
 
 ```
 make layout    # draw build/layout/vco_core.gds and its picture, then DRC and LVS through signoff
@@ -155,7 +155,7 @@ make pex       # extract the core, rerun its bench, and run span, duty and funct
 make picture   # copy the layout picture into doc/vco_core_layout.png
 ```
 
-The core measures 146.8 um by 57.0 um, 8373 um2 (`vco_core.area_um2` of the core sign-off), and its extraction adds 904 fF of wiring, 13.9 to 16.2 fF on each ring net. DRC has no error and LVS matches in the core sign-off, and its planted fault (the crossed link drawn straight) fails LVS as it must. At slow, the core bench's output frequency 40 to 70 ns after release falls from 1.348 GHz on the schematic core (`signoff sim signoff/cinchclock_core.toml core --corner slow --schematic`) to 0.997 GHz on the extracted core, an extraction loss of 26%. The extracted top at slow, settled after READY in the span bench, is 1.151 GHz at -40 C and 1.036 GHz at 85 C. `doc/vco_core_layout.png` is drawn by `layout/picture.py` with KLayout through `$PYTHON_EXE` (`make picture` copies it from the build).
+The core measures 132.4 um by 86.0 um, 11393 um2 (`vco_core.area_um2` of the core sign-off), and its extraction adds 842 fF of wiring, 13.9 to 16.2 fF on each ring net and 6.6 fF on each Gm tail node. DRC has no error and LVS matches in the core sign-off, and its planted fault (the crossed link drawn straight) fails LVS as it must. At slow, the core bench's output frequency 40 to 70 ns after release falls from 1.546 GHz on the schematic core (`signoff sim signoff/cinchclock_core.toml core --corner slow --schematic`) to 1.194 GHz on the extracted core (core sign-off), an extraction loss of 23%. The extracted top at slow, settled after READY in the span bench, is 1.151 GHz at -40 C and 1.036 GHz at 85 C. `doc/vco_core_layout.png` is drawn by `layout/picture.py` with KLayout through `$PYTHON_EXE` (`make picture` copies it from the build).
 
 ![vco_core layout](doc/vco_core_layout.png)
 
