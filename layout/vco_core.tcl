@@ -116,13 +116,13 @@ proc make_devices {} {
     device ds sg13_lv_nmos w 0.5 l 0.13 nf 1 topc 1 botc 0
     device pl sg13_lv_pmos w 1.4 l 0.13 nf 1 topc 0 botc 1
     device ps sg13_lv_pmos w 0.5 l 0.13 nf 1 topc 0 botc 1
-    device g1 sg13_lv_nmos w 6 l 0.5 nf 1 topc 0 botc 1
-    device g2 sg13_lv_nmos w 4 l 0.4 nf 1 topc 0 botc 1
+    device g1 sg13_lv_nmos w 4 l 0.5 nf 1 topc 0 botc 1
+    device g2 sg13_lv_nmos w 2 l 0.4 nf 1 topc 0 botc 1
     device g3 sg13_lv_nmos w 3 l 0.2 nf 1 topc 0 botc 1
     device gt1 sg13_lv_nmos w 1 l 1 nf 4 topc 0 botc 1
-    device gt2 sg13_lv_nmos w 1 l 1 nf 2 topc 0 botc 1
+    device gt2 sg13_lv_nmos w 1 l 0.5 nf 2 topc 0 botc 1
     device gsw sg13_lv_nmos w 2 l 0.13 nf 4 topc 0 botc 1
-    device gl1 sg13_lv_pmos w 2.4 l 0.26 nf 1 topc 1 botc 0
+    device gl1 sg13_lv_pmos w 1.6 l 0.26 nf 1 topc 1 botc 0
     device gl3 sg13_lv_pmos w 1 l 0.26 nf 1 topc 1 botc 0
     device gpu sg13_lv_pmos w 0.3 l 0.13 nf 1 topc 1 botc 0
     device ar sg13_lv_nmos w 12.5 l 4 nf 1 topc 1 botc 0

@@ -8,10 +8,10 @@ T {current_amp: sum and dump each against 1.5 I0} 40 -260 0 0 0.6 0.6 {}
 T {sum against the reference} 420 -170 0 0 0.4 0.4 {}
 T {1.2 um2, offset under a tenth of the signal} 430 100 0 0 0.25 0.25 {}
 T {park switch} 1090 100 0 0 0.25 0.25 {}
-T {50 uA} 1420 100 0 0 0.25 0.25 {}
+T {70 uA} 1420 100 0 0 0.25 0.25 {}
 T {dump against the reference} 420 170 0 0 0.4 0.4 {}
 T {park switch} 1090 440 0 0 0.25 0.25 {}
-T {50 uA} 1420 440 0 0 0.25 0.25 {}
+T {70 uA} 1420 440 0 0 0.25 0.25 {}
 T {matched loads, 3 kOhm, pole above 3.5 GHz} 420 510 0 0 0.4 0.4 {}
 N 500 0 540 0 {lab=sum}
 N 580 -70 580 -30 {lab=b}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 1240 70 0 1 {name=l11 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1330 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1550 0 0 0 {name=Mt1
 l=4u
-w=10u
+w=14u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -144,7 +144,7 @@ C {lab_pin.sym} 1240 410 0 1 {name=l27 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 1330 340 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1550 340 0 0 {name=Mt2
 l=4u
-w=10u
+w=14u
 ng=1
 m=1
 model=sg13_lv_nmos

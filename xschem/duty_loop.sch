@@ -9,11 +9,15 @@ T {sense gates, low in power-down so both filters start equal} 420 -170 0 0 0.4 
 T {rise and fall balanced} 430 100 0 0 0.25 0.25 {}
 T {drives the first filter} 430 440 0 0 0.25 0.25 {}
 T {same gate drives the second filter} 430 780 0 0 0.25 0.25 {}
-T {filters, 10 kOhm and 0.9 pF} 420 850 0 0 0.4 0.4 {}
-T {error pair: a low clk average pulls a below b, which widens the high phase; 20 uA tail gives up to 60 mV of offset} 420 1190 0 0 0.4 0.4 {}
+T {filters, 200 kOhm and 0.9 pF: at 0.3 GHz the ripple reaching a and b stays near 1 mV, so the loop and the converter cannot oscillate together} 420 850 0 0 0.4 0.4 {}
+T {error pair: a low clk average pulls a below b, which widens the high phase; 3 uA tail gives up to 9 mV of offset, under the converter's hysteresis, so a static input never toggles} 420 1190 0 0 0.4 0.4 {}
 T {long, for a small offset} 430 1460 0 0 0.25 0.25 {}
 T {park switch} 1090 1460 0 0 0.25 0.25 {}
-T {20 uA from TAILB, so the loop covers the converter's offset in slow mismatch samples} 1420 1460 0 0 0.25 0.25 {}
+T {3 uA from TAILB} 1420 1460 0 0 0.25 0.25 {}
+T {Hysteresis pair: clk high pulls a, holding the converter's state by about 15 mV} 420 1530 0 0 0.4 0.4 {}
+T {full-swing gates, no filter} 430 1800 0 0 0.25 0.25 {}
+T {park switch} 1090 1800 0 0 0.25 0.25 {}
+T {5 uA from TAILB} 1420 1800 0 0 0.25 0.25 {}
 N 500 0 540 0 {lab=clk}
 N 580 -70 580 -30 {lab=vdd}
 N 580 30 580 70 {lab=m1}
@@ -100,8 +104,8 @@ C {iopin.sym} 120 240 0 0 {name=p7 lab=vdd sim_pinnumber=7}
 C {iopin.sym} 120 280 0 0 {name=p8 lab=vss sim_pinnumber=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 0 0 0 {name=Mp1a
 l=0.13u
-w=6u
-ng=2
+w=1.5u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -112,8 +116,8 @@ C {lab_pin.sym} 580 70 0 1 {name=l3 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 670 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 890 0 0 0 {name=Mp1b
 l=0.13u
-w=6u
-ng=2
+w=1.5u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -124,7 +128,7 @@ C {lab_pin.sym} 910 70 0 1 {name=l7 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 1000 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 0 0 0 {name=Mn1a
 l=0.13u
-w=2u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -136,7 +140,7 @@ C {lab_pin.sym} 1240 70 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1330 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1550 0 0 0 {name=Mn1b
 l=0.13u
-w=2u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -148,8 +152,8 @@ C {lab_pin.sym} 1570 70 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1660 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 340 0 0 {name=Mp2a
 l=0.13u
-w=6u
-ng=2
+w=1.5u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -160,8 +164,8 @@ C {lab_pin.sym} 580 410 0 1 {name=l19 sig_type=std_logic lab=m2}
 C {lab_pin.sym} 670 340 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 890 340 0 0 {name=Mp2b
 l=0.13u
-w=6u
-ng=2
+w=1.5u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -172,7 +176,7 @@ C {lab_pin.sym} 910 410 0 1 {name=l23 sig_type=std_logic lab=clkd}
 C {lab_pin.sym} 1000 340 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 340 0 0 {name=Mn2a
 l=0.13u
-w=2u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -184,7 +188,7 @@ C {lab_pin.sym} 1240 410 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1330 340 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1550 340 0 0 {name=Mn2b
 l=0.13u
-w=2u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -196,8 +200,8 @@ C {lab_pin.sym} 1570 410 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1660 340 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 680 0 0 {name=Mp3a
 l=0.13u
-w=6u
-ng=2
+w=1.5u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -208,8 +212,8 @@ C {lab_pin.sym} 580 750 0 1 {name=l35 sig_type=std_logic lab=m3}
 C {lab_pin.sym} 670 680 0 1 {name=l36 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 890 680 0 0 {name=Mp3b
 l=0.13u
-w=6u
-ng=2
+w=1.5u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -220,7 +224,7 @@ C {lab_pin.sym} 910 750 0 1 {name=l39 sig_type=std_logic lab=clkbb}
 C {lab_pin.sym} 1000 680 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 680 0 0 {name=Mn3a
 l=0.13u
-w=2u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -232,7 +236,7 @@ C {lab_pin.sym} 1240 750 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1330 680 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1550 680 0 0 {name=Mn3b
 l=0.13u
-w=2u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -242,10 +246,10 @@ C {lab_pin.sym} 1490 680 0 0 {name=l45 sig_type=std_logic lab=park}
 C {lab_pin.sym} 1570 610 0 1 {name=l46 sig_type=std_logic lab=clkbb}
 C {lab_pin.sym} 1570 750 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1660 680 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rsil.sym} 560 1020 0 0 {name=R1
+C {sg13g2_pr/rhigh.sym} 560 1020 0 0 {name=R1
 w=0.5u
-l=714u
-model=rsil
+l=37u
+model=rhigh
 body=vss
 spiceprefix=X
 b=0
@@ -253,10 +257,10 @@ m=1
 }
 C {lab_pin.sym} 560 950 0 1 {name=l49 sig_type=std_logic lab=clkd}
 C {lab_pin.sym} 560 1090 0 1 {name=l50 sig_type=std_logic lab=lp}
-C {sg13g2_pr/rsil.sym} 890 1020 0 0 {name=R2
+C {sg13g2_pr/rhigh.sym} 890 1020 0 0 {name=R2
 w=0.5u
-l=714u
-model=rsil
+l=37u
+model=rhigh
 body=vss
 spiceprefix=X
 b=0
@@ -320,7 +324,7 @@ C {lab_pin.sym} 1240 1430 0 1 {name=l67 sig_type=std_logic lab=td}
 C {lab_pin.sym} 1330 1360 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1550 1360 0 0 {name=Mt
 l=4u
-w=4u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -343,3 +347,67 @@ C {lab_pin.sym} 1900 1290 0 1 {name=l74 sig_type=std_logic lab=et}
 C {lab_pin.sym} 1900 1430 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1990 1360 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {park pull-down: the pair's source has no other path in PD} 1750 1460 0 0 0.25 0.25 {}
+N 580 1630 580 1670 {lab=a}
+N 580 1730 580 1770 {lab=ht}
+N 500 1700 540 1700 {lab=clkd}
+N 580 1700 670 1700 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1700 0 0 {name=Mh1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 500 1700 0 0 {name=l901 sig_type=std_logic lab=clkd}
+C {lab_pin.sym} 580 1630 0 1 {name=l902 sig_type=std_logic lab=a}
+C {lab_pin.sym} 580 1770 0 1 {name=l903 sig_type=std_logic lab=ht}
+C {lab_pin.sym} 670 1700 0 1 {name=l904 sig_type=std_logic lab=vss}
+N 910 1630 910 1670 {lab=b}
+N 910 1730 910 1770 {lab=ht}
+N 830 1700 870 1700 {lab=clkbb}
+N 910 1700 1000 1700 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 890 1700 0 0 {name=Mh2
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 830 1700 0 0 {name=l905 sig_type=std_logic lab=clkbb}
+C {lab_pin.sym} 910 1630 0 1 {name=l906 sig_type=std_logic lab=b}
+C {lab_pin.sym} 910 1770 0 1 {name=l907 sig_type=std_logic lab=ht}
+C {lab_pin.sym} 1000 1700 0 1 {name=l908 sig_type=std_logic lab=vss}
+N 1240 1630 1240 1670 {lab=ht}
+N 1240 1730 1240 1770 {lab=hd}
+N 1160 1700 1200 1700 {lab=parkb}
+N 1240 1700 1330 1700 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 1700 0 0 {name=Mhsw
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1160 1700 0 0 {name=l909 sig_type=std_logic lab=parkb}
+C {lab_pin.sym} 1240 1630 0 1 {name=l910 sig_type=std_logic lab=ht}
+C {lab_pin.sym} 1240 1770 0 1 {name=l911 sig_type=std_logic lab=hd}
+C {lab_pin.sym} 1330 1700 0 1 {name=l912 sig_type=std_logic lab=vss}
+N 1570 1630 1570 1670 {lab=hd}
+N 1570 1730 1570 1770 {lab=vss}
+N 1490 1700 1530 1700 {lab=iref}
+N 1570 1700 1660 1700 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 1700 0 0 {name=Mht
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1490 1700 0 0 {name=l913 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1570 1630 0 1 {name=l914 sig_type=std_logic lab=hd}
+C {lab_pin.sym} 1570 1770 0 1 {name=l915 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 1700 0 1 {name=l916 sig_type=std_logic lab=vss}

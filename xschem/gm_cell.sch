@@ -6,12 +6,12 @@ S {}
 E {}
 T {gm_cell: limiting transconductor on one ring tap} 40 -260 0 0 0.6 0.6 {}
 T {first stage, sized for offset} 420 -170 0 0 0.4 0.4 {}
-T {6 um2 a device for a small offset} 430 100 0 0 0.25 0.25 {}
+T {4 um2 a device: the first stage's gain divides the later offsets} 430 100 0 0 0.25 0.25 {}
 T {tail, a copy of I_cont} 1090 100 0 0 0.25 0.25 {}
-T {load, swing kept out of the pair's triode at slow} 1420 100 0 0 0.25 0.25 {}
+T {two-thirds-width load: more gain, but its Miller loss stalled the ring after a step to the floor at fast} 1420 100 0 0 0.25 0.25 {}
 T {second stage, squares the edges} 420 170 0 0 0.4 0.4 {}
-T {pair, large enough to keep the offset down} 430 440 0 0 0.25 0.25 {}
-T {tail, half of I_cont} 1090 440 0 0 0.25 0.25 {}
+T {small pair, so the first stage stays fast} 430 440 0 0 0.25 0.25 {}
+T {short tail, 1.3 to 1.6 times half of I_cont from ss to ff, so I0 switches fully at fast} 1090 440 0 0 0.25 0.25 {}
 T {load, larger swing than the first stage} 1420 440 0 0 0.25 0.25 {}
 T {steering pair and unit tail} 420 510 0 0 0.4 0.4 {}
 T {small, keeps the sum node fast} 430 780 0 0 0.25 0.25 {}
@@ -107,7 +107,7 @@ C {iopin.sym} 120 320 0 0 {name=p9 lab=vdd sim_pinnumber=9}
 C {iopin.sym} 120 360 0 0 {name=p10 lab=vss sim_pinnumber=10}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 0 0 0 {name=M1
 l=0.5u
-w=12u
+w=8u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -119,7 +119,7 @@ C {lab_pin.sym} 580 70 0 1 {name=l3 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 670 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 890 0 0 0 {name=M2
 l=0.5u
-w=12u
+w=8u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -143,7 +143,7 @@ C {lab_pin.sym} 1240 70 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1330 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1550 0 0 0 {name=Ml1
 l=0.26u
-w=2.4u
+w=1.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -155,7 +155,7 @@ C {lab_pin.sym} 1570 70 0 1 {name=l15 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1660 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 0 0 0 {name=Ml2
 l=0.26u
-w=2.4u
+w=1.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -167,7 +167,7 @@ C {lab_pin.sym} 1900 70 0 1 {name=l19 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1990 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 340 0 0 {name=M3
 l=0.4u
-w=8u
+w=4u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -179,7 +179,7 @@ C {lab_pin.sym} 580 410 0 1 {name=l23 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 670 340 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 890 340 0 0 {name=M4
 l=0.4u
-w=8u
+w=4u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -190,7 +190,7 @@ C {lab_pin.sym} 910 270 0 1 {name=l26 sig_type=std_logic lab=yp}
 C {lab_pin.sym} 910 410 0 1 {name=l27 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 1000 340 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 340 0 0 {name=Mt2
-l=1u
+l=0.5u
 w=2u
 ng=2
 m=1

@@ -10,7 +10,7 @@ T {weak pull-up, sets the park delay with the capacitor} 430 440 0 0 0.25 0.25 {
 T {fast reset when PD falls} 885 440 0 0 0.25 0.25 {}
 T {park = PD and delayed PD, then drivers} 420 510 0 0 0.4 0.4 {}
 T {drives every park gate} 1750 780 0 0 0.25 0.25 {}
-T {slow rise after PD falls, for the start-up boost} 420 850 0 0 0.4 0.4 {}
+T {slow rise after PD falls, for the start-up boost; reset by the park, so a PD pulse shorter than the park delay gives no boost} 420 850 0 0 0.4 0.4 {}
 T {sets the boost length, a few ns} 430 1120 0 0 0.25 0.25 {}
 T {boost = not PD and not yet released} 420 1190 0 0 0.4 0.4 {}
 N 500 0 540 0 {lab=pd}
@@ -83,7 +83,7 @@ N 500 1020 540 1020 {lab=pd}
 N 580 950 580 990 {lab=vdd}
 N 580 1050 580 1090 {lab=rel}
 N 580 1020 670 1020 {lab=vdd}
-N 830 1020 870 1020 {lab=pd}
+N 830 1020 870 1020 {lab=park}
 N 910 950 910 990 {lab=rel}
 N 910 1050 910 1090 {lab=vss}
 N 910 1020 1000 1020 {lab=vss}
@@ -348,7 +348,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 830 1020 0 0 {name=l71 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 830 1020 0 0 {name=l71 sig_type=std_logic lab=park}
 C {lab_pin.sym} 910 950 0 1 {name=l72 sig_type=std_logic lab=rel}
 C {lab_pin.sym} 910 1090 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 1020 0 1 {name=l74 sig_type=std_logic lab=vss}

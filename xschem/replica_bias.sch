@@ -29,7 +29,7 @@ T {park switch} 1750 1120 0 0 0.25 0.25 {}
 T {half unit} 2080 1120 0 0 0.25 0.25 {}
 T {OTA tail bias, half of I_cont plus floor} 420 1190 0 0 0.4 0.4 {}
 T {two fingers of a ring tail, I_cont/2: slews VBP in ns} 430 1460 0 0 0.25 0.25 {}
-T {0.7 uA floor} 760 1460 0 0 0.25 0.25 {}
+T {2.5 uA floor: helps VBP follow a step to the floor; 10 uA left 22 degrees of margin at slow} 760 1460 0 0 0.25 0.25 {}
 T {park switch} 1090 1460 0 0 0.25 0.25 {}
 T {tail diode} 1420 1460 0 0 0.25 0.25 {}
 T {park pull-up} 1750 1460 0 0 0.25 0.25 {}
@@ -443,7 +443,7 @@ C {lab_pin.sym} 580 1290 0 1 {name=l82 sig_type=std_logic lab=tcs}
 C {lab_pin.sym} 580 1430 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 670 1360 0 1 {name=l84 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 890 1360 0 0 {name=Mtf
-l=16u
+l=4u
 w=0.5u
 ng=1
 m=1

@@ -446,11 +446,11 @@ C {lab_pin.sym} 1490 1700 0 0 {name=l99 sig_type=std_logic lab=tailb}
 C {lab_pin.sym} 1570 1630 0 1 {name=l100 sig_type=std_logic lab=bst}
 C {lab_pin.sym} 1570 1770 0 1 {name=l101 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1660 1700 0 1 {name=l102 sig_type=std_logic lab=vss}
-T {Tail bias TAILB for the output path, the cascodes and the boost: its own diode at 80 uA, so the gate charge of those tails settles in ns and stays off IREF} 420 1870 0 0 0.4 0.4 {}
+T {Tail bias TAILB for the output path, the cascodes and the boost: its own diode at 40 uA, so the gate charge of those tails settles in ns and stays off IREF} 420 1870 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 2040 0 0 {name=Mtg1
 l=4u
-w=16u
-ng=4
+w=8u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -463,7 +463,7 @@ C {lab_pin.sym} 500 2040 0 0 {name=l300 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 580 1970 0 1 {name=l301 sig_type=std_logic lab=tgd}
 C {lab_pin.sym} 580 2110 0 1 {name=l302 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 670 2040 0 1 {name=l303 sig_type=std_logic lab=vss}
-T {eight IREF units, 80 uA into the PMOS mirror} 430 2140 0 0 0.25 0.25 {}
+T {four IREF units, 40 uA into the PMOS mirror} 430 2140 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 890 2040 0 0 {name=Mtgsw
 l=0.13u
 w=2u
@@ -483,8 +483,8 @@ C {lab_pin.sym} 1000 2040 0 1 {name=l307 sig_type=std_logic lab=vss}
 T {park switch} 760 2140 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1220 2040 0 0 {name=Mtgp
 l=1u
-w=16u
-ng=4
+w=8u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -517,8 +517,8 @@ C {lab_pin.sym} 1660 2040 0 1 {name=l315 sig_type=std_logic lab=vdd}
 T {park pull-up, turns the mirror off} 1420 2140 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 2040 0 0 {name=Mtgm
 l=1u
-w=16u
-ng=4
+w=8u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -531,7 +531,7 @@ C {lab_pin.sym} 1820 2040 0 0 {name=l316 sig_type=std_logic lab=tgp}
 C {lab_pin.sym} 1900 1970 0 1 {name=l317 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1900 2110 0 1 {name=l318 sig_type=std_logic lab=tailb}
 C {lab_pin.sym} 1990 2040 0 1 {name=l319 sig_type=std_logic lab=vdd}
-T {80 uA into the tail diode} 1750 2140 0 0 0.25 0.25 {}
+T {40 uA into the tail diode} 1750 2140 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2210 2040 0 0 {name=Mtgdsw
 l=0.13u
 w=4u
@@ -551,8 +551,8 @@ C {lab_pin.sym} 2320 2040 0 1 {name=l323 sig_type=std_logic lab=vss}
 T {park switch on the diode} 2080 2140 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2540 2040 0 0 {name=Mtgd
 l=4u
-w=16u
-ng=4
+w=8u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -565,7 +565,7 @@ C {lab_pin.sym} 2480 2040 0 0 {name=l324 sig_type=std_logic lab=tailb}
 C {lab_pin.sym} 2560 1970 0 1 {name=l325 sig_type=std_logic lab=tgs}
 C {lab_pin.sym} 2560 2110 0 1 {name=l326 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2650 2040 0 1 {name=l327 sig_type=std_logic lab=vss}
-T {tail diode, eight units: 8x the gm of IREF} 2410 2140 0 0 0.25 0.25 {}
+T {tail diode, four units: 4x the gm of IREF} 2410 2140 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2870 2040 0 0 {name=Mtgh
 l=0.13u
 w=1u
