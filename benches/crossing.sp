@@ -7,14 +7,14 @@ cinchclock crossing probe: the whole output path after release at VCTRL = VDD
 .include macro_fixture.spice
 
 .control
-* find the parked operating point by a 2 us transient from the sources, because
-* gmin and source stepping miss it at slow and in some mismatch samples
-optran 0 0 0 1n 2u 0
+* operating point by Newton, falling back to a 1 us transient from the sources; the transient
+* alone lost it at fast, 1.08 V and -40 C
+optran 1 1 1 1n 1u 0
 
 save v(xdut.clk_int) v(xdut.a) v(xdut.b) v(xdut.sum) v(xdut.ref) v(xdut.vbn) v(xdut.vbp) v(xdut.rep)
 + v(xdut.xd.lp) v(xdut.xd.ln)
 stop when time > 2n
-tran 5p 200n
+tran 20p 200n
 alter vpd dc = 0
 delete all
 resume

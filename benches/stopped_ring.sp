@@ -53,8 +53,10 @@ optran 1 1 1 1n 1u 0
 save v(pd) v(vdd) v(clk_int) v(xcore.p1) v(xcore.n1)
 
 * release PD with the ring's tails off
+* A 100 ps step limit is enough to count full-swing edges, and a quiet 1 us runs in a fifth
+* of the time that 20 ps takes.
 stop when time > 2n
-tran 20p 1010n
+tran 100p 1010n
 let supply = v(vdd)[length(time) - 1]
 let half = supply / 2
 alter vpd dc = 0

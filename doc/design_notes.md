@@ -325,3 +325,70 @@ Three block benches with no row now measure the output path against rules 1, 3 a
 - path_poles drives the real combiner, current_amp and i2cmos from three Gm cells. The small-signal poles of a and b (1.99 GHz) and of the converter's first shunt-feedback stage (1.85 GHz) sit under the 3.1 GHz of rule 3. The stages after it switch, and their 20 to 80% rise times (46 to 172 ps) stay under a third of a 1.53 GHz period.
 - path_offset sweeps one Gm cell's input through the converter's switching point with the duty loop parked. Over 30 typical samples the copies, loads and current_amp give 8.4 mV sigma at a - b (25 mV 3-sigma, under a third of 150 mV), but the whole path to clk_int gives 23.5 mV sigma, because the converter's first stage has a gain of only 0.32 and its later stages' offsets reach a - b three times larger.
 These figures point at the duty misses over mismatch (the converter's offset) and at the sub-rate states at fast (Gm cells that do not limit, a decision signal under 150 mV), which the output path's redesign must close.
+
+## Gm cells drawn as one tile
+
+The first drawn core ran each Gm tail node (td) from the cell's park switch to the shared common-centroid tail array, so the six nodes carried 21.5 to 50.3 fF of wiring and every third output cycle ran slow (see "Three output phases with a systematic skew"). Every Gm cell is now drawn as the same tile. A row beyond the tile's VSS rail holds the cell's two tail half units on either side of one of the combiner's three 1.5 I0 half units, between dummies, so td stays inside the tile. The combiner units sit in the three active tiles, between the units whose current they copy, so the reference keeps a common centroid with the active tails. In the dummy tiles the middle device is a shorted dummy. Sum and dump cross all six tiles on metal 5, 4 um apart, because they swing in antiphase and coupling between them counts twice (side by side they had 43 fF between them). The netlist did not change for the tile, and the core grows from 8373 to 10545 um2 with the Gm sizes of "Gm cells with gain".
+
+| Extracted wiring (signoff extract) | First drawn core | Tiled core |
+|---|---|---|
+| td of xg1 to xg6 (fF) | 21.5, 26.4, 32.3, 44.1, 50.3, 30.8 | 6.6 each |
+| sum and dump (fF) | 32.4 and 32.3, 3.3 between them | 29.4 and 30.4, 5.8 between them |
+| each ring net (fF) | 13.9 to 16.2 | 13.9 to 16.2 |
+| whole core (fF) | 904 | 842 |
+
+The other nodes inside the Gm cells (t1, t2, xn, xp, yn, yp, cs) match across the six tiles within 0.06 fF. The device part of td is 30.0 fF in an active tile and 24.1 fF in a dummy at typical, because only the active tiles carry I0.
+
+Each ring net's capacitance was split at the ring's balance point with VCTRL = VDD, in a lab operating point of the extracted core (first Gm sizes) with its bias blocks. The device part is the sum of PSP's operating-point capacitances at every terminal on the net (cgg with both overlaps at a gate, cdd or css with overlap and junction at a drain or source), the wiring part is the extraction's capacitance on the net, coupling included, and the Gm pair's source counts as AC ground:
+
+| Corner | Ring devices (fF) | Gm inputs, 12u/0.5u (fF) | Wiring (fF) | Total (fF) |
+|---|---|---|---|---|
+| typical | 20.9 | 40.0 | 13.9 to 16.2 | 74.8 to 77.0 |
+| slow | 21.3 | 39.4 | 13.9 to 16.2 | 74.6 to 76.9 |
+| fast | 20.8 | 41.5 | 13.9 to 16.2 | 76.1 to 78.4 |
+
+The Gm inputs were more than half of every ring net (design review DC-5), which "Gm cells with gain" takes up.
+
+The phases bench reads the mean frequency of clk_int cycles 3k, 3k+1 and 3k+2 from 80 to 120 ns after PD falls at VCTRL = VDD (signoff sim phases, nominal, first Gm sizes):
+
+| Corner | First drawn core (GHz) | Spread | Tiled core (GHz) | Spread |
+|---|---|---|---|---|
+| typical | 1.3249, 1.3204, 1.2953 | 2.27% | 1.3176, 1.3137, 1.3090 | 0.66% |
+| slow | 1.1836, 1.1834, 1.1669 | 1.42% | 1.1816, 1.1792, 1.1731 | 0.72% |
+| fast | 1.4701, 1.5369, 1.6131 | 9.28% | 1.5262, 1.5423, 1.5451 | 1.23% |
+
+With reltol 1e-4 the tiled core reads 1.24% at fast, so the rest of the spread is not the solver's. The first core's phases read differently here than in the lab table of "Three output phases with a systematic skew" (1.470, 1.569 and 1.585 GHz), because that lab run read a different window of the start-up deck.
+
+## Converter and duty loop as one oscillator
+
+With the ring's tails held off, the converter alone gave no edge in 90 ns, but with the duty loop connected it toggled at 0.289 GHz on an input of 72 mV peak to peak (lab runs of the analog chain at fast, extracted core, no divider or sequencer). The loop's filter (10 kOhm and 0.9 pF, a 9 ns time constant) passed about a twentieth of clk_int at 0.3 GHz back into a and b, and through the converter's gain the two made an oscillator near 0.3 GHz. It ran whenever the decision signal was weak, and it locked to a fifth of a 1.53 GHz input: after VCTRL stepped to 0.6 VDD and back at fast, the ring ran at 0.512 GHz and clk_int at 0.3076 GHz, with a - b at 134 mV peak to peak (same lab deck). The stopped-ring row (design review DC-4) and the sub-rate states after a step (DC-7) are the same fault.
+
+| Attempt | Change | Result (lab runs at fast) |
+|---|---|---|
+| 1 | filter resistors rhigh, 200 kOhm | the sub-rate state after the steps is gone (clk_int within 0.1% of three times the ring after the step back to VDD), but with the ring stopped the loop parks the converter at its threshold, where it toggles at 0.224 GHz on 11 mV |
+| 2 | a hysteresis pair driven by the loop's buffered clk_int phases, 10 uA, with the loop's tail at 5 uA | the first try had the pair's polarity reversed and made a 0.68 GHz oscillator of its own; corrected, no edge with the ring stopped, but after the steps at fast the loop's offset and the hysteresis together exceeded the decision signal and the converter stuck for tens of ns |
+| 3, kept | hysteresis 5 uA (about 15 mV at a - b), loop tail 3 uA (about 9 mV, inside the hysteresis), current amplifier tails 50 to 70 uA for more decision signal | no edge in 200 ns with the ring stopped at fast and typical; after the steps clk_int follows the ring within 0.4% from 60 ns after each step |
+
+The loop's three inverters now drive only the rhigh filters and the hysteresis pair, so they shrink from 6u/2u to 1.5u/0.5u, which saves about 80 uA at 1.0 GHz. With the kept circuit the stopped-ring bench reads no clk_int edge in 1 us at fast (signoff sim stopped_ring at fast, this revision).
+
+## Gm cells with gain
+
+The Gm pre-stages had loads of the ring's kind at the ring's current, so each stage's gain was near one and the steering pair switched only 18% of I0 at fast. A stage of that kind has the bandwidth of a ring stage, so the gain must come from a lighter load on the first stage and from more current in the second, whose load does not touch the ring. Lab runs of the analog chain, with the extracted core's devices resized in its netlist (VCTRL = VDD, 45 to 68 ns after release, before the bias has settled):
+
+| Variant | Top at fast | a - b at fast, peak to peak | Top at slow, 85 C |
+|---|---|---|---|
+| first drawn core | 1.59 GHz | 96 mV | 0.97 GHz |
+| first-stage loads halved | 1.45 GHz | 216 mV | not run |
+| second-stage loads halved | 1.62 GHz | 124 mV | not run |
+| inputs 6u/0.5u, first-stage loads halved | 2.02 GHz | 60 mV | 1.11 GHz |
+| inputs 8u/0.5u, first-stage loads halved, second-stage pair 4u/0.4u, second-stage tail 1.5 times | 1.73 GHz | 190 mV | 1.02 GHz |
+
+Halving the second stage's load narrowed its bandwidth and lost signal. Halving the first stage's load doubled the Miller load of the Gm inputs on the ring and slowed it, so the inputs shrink to 8u/0.5u (4 um2) and the second-stage pair to 4u/0.4u, which also halves the first stage's load capacitance. The second-stage tail could not grow in fingers inside the tile, so it is a 2u/0.5u device in place of 2u/1u. Against the 4u/1u tail diode it carries 1.3, 1.5 and 1.6 times half of I_cont at ss, tt and ff (DC operating points at 0.6 V of gate drive), so the stage gets most current where the top is highest.
+
+Drawn with the last line's sizes, the ring stalled for about 50 ns after the step from 0.6 VDD to 0.3 V at fast (step_ratio at fast: no ring period from 172 to 220 ns), against about 30 ns for the first core in the same lab step run. At the step VBN falls with the vtoi's sense node while the replica loop raises VBP, and until VBP has risen the loads are too strong for the ring's gain; the first stage's larger Miller loss (gain with phase lag at the ring frequency) made that margin smaller. The first-stage loads are therefore 1.6u, two thirds of the first width, and the replica OTA's floor is 2.5 uA in place of 0.7 uA. In the same lab step run the ring is back 30 ns after the step with 1.6u loads, against 50 ns with 1.2u. A 10 uA floor brought the ring back 10 ns sooner still, but left the replica loop 21.7 degrees of phase margin at slow with VCTRL = 0 (stability bench at slow, this revision), so it was not kept; with 2.5 uA the margins at the floor are 67.8, 53.9 and 62.3 degrees at typical, slow and fast.
+
+With these sizes the decision signal a - b over the last 40 ns of the crossing probe at VCTRL = VDD is 366, 350 and 184 mV peak to peak at typical, slow and fast, and the top frequency of clk_int is 1.436, 1.249 and 1.766 GHz there (doc/crossings.md). The smaller Gm inputs unload the ring, so the top rises at every corner: at slow and 85 C CLK_OUT reaches 1.124 GHz (signoff sim span, this revision), against 1.064 GHz for the first core. The macro draws 2.625 mA at 1.0 GHz at typical (signoff sim supply), against 2.887 mA, because the faster ring needs less I_cont for 1.0 GHz. Rule 2 is met at typical and slow but not at fast (92 mV peak at 1.77 GHz), and the pushing at 1.0 GHz rose from 30.3 to 37.6 %/V (same supply run).
+
+## Start-up boost after a short PD pulse
+
+A PD pulse of 1 ns while running does not park the analog blocks, because the park waits for PD's delayed copy. But the start-up boost, which lifts VBN for a few ns after PD falls, was armed by PD itself, so it fired after the short pulse as well: VBN rose to 0.93 V, the replica loop drove VBP to 0.09 V, and when the boost ended the loads were far too strong for the current, so the ring stopped from 46 to about 70 ns (lab run of the analog chain at fast, pulse at 32 ns). The boost's timing capacitor is now reset by the park instead of PD, so only a release from a real park boosts. After the same pulse the ring keeps running and clk_int stays within 0.1% of three times the ring (same lab run), and the step_ratio bench's PD-pulse window reads 2.9988 at fast.
