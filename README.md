@@ -155,7 +155,7 @@ make pex       # extract the core, rerun its bench, and run span, duty and funct
 make picture   # copy the layout picture into doc/vco_core_layout.png
 ```
 
-The core measures 132.4 um by 86.0 um, 11393 um2 (`vco_core.area_um2` of the core sign-off), and its extraction adds 842 fF of wiring, 13.9 to 16.2 fF on each ring net and 6.6 fF on each Gm tail node. DRC has no error and LVS matches in the core sign-off, and its planted fault (the crossed link drawn straight) fails LVS as it must. At slow, the core bench's output frequency 40 to 70 ns after release falls from 1.546 GHz on the schematic core (`signoff sim signoff/cinchclock_core.toml core --corner slow --schematic`) to 1.194 GHz on the extracted core (core sign-off), an extraction loss of 23%. The extracted top at slow, settled after READY in the span bench, is 1.151 GHz at -40 C and 1.036 GHz at 85 C. `doc/vco_core_layout.png` is drawn by `layout/picture.py` with KLayout through `$PYTHON_EXE` (`make picture` copies it from the build).
+The core measures 10651 um2 (`vco_core.area_um2` of the core sign-off), and its extraction adds 811 fF of wiring (`vco_core.wiring_fF`), 13.5 to 15.8 fF on each ring net and 6.6 fF on each Gm tail node. DRC has no error and LVS matches in the core sign-off, and both planted faults (the crossed link drawn straight, the delay cell's loads widened in the schematic only) fail LVS as they must. At slow, the core bench's output frequency 40 to 70 ns after release falls from 1.617 GHz on the schematic core (`signoff sim signoff/cinchclock_core.toml core --corner slow --schematic`) to 1.257 GHz on the extracted core (`signoff sim signoff/cinchclock_core.toml core --corner slow`), an extraction loss of 22%. `doc/vco_core_layout.png` is drawn by `layout/picture.py` with KLayout through `$PYTHON_EXE` (`make picture` copies it from the build).
 
 ![vco_core layout](doc/vco_core_layout.png)
 
