@@ -2,23 +2,35 @@ cinchclock duty-cycle testbench
 
 .include macro_fixture.spice
 
-* window marker for the script: 1 at 1.0 GHz, 2 at 0.5 GHz
+* window marker for the script: 3 at VDD, 1 at 1.0 GHz, 2 at 0.5 GHz
 vwindow window 0 dc 0
 rwindow window 0 1meg
 
+* KLU runs the operating point and each time point faster than the sparse solver; it found the
+* operating point of every run of this bench, the ten typical samples included, in a lab check
+* on the circuit of commit 337b41b, where it lost a slow start-up sample and the span run at
+* typical and -40 C; the README's CI section says which runs of this circuit found it
+.option klu
+
+* differential ring tap for the searches
+bring ring 0 v = v(xdut.xcore.p1) - v(xdut.xcore.n1)
+rring ring 0 1meg
+
 .control
-* The 1.0 GHz search runs on clk_int from 100 ns after release, while the sequencer counts
-* towards READY, and its CLK_OUT window follows READY; the 0.5 GHz search and its window follow,
-* so that the window is read before the frequency drifts from the value found. Each search step
-* settles 18 ns and reads three cycles (one ring period, so the three output phases weigh
-* equally); a search stops within 0.4% and the script refuses a window more than 1% off. The
-* solver tolerance resolves the frequency to about 0.5% and the duty cycle to about 0.3 point
-* (design notes).
+* The macro runs at VDD until READY and is read there first, before any VCTRL step, since the
+* converter can fall into sub-rate states after a step. The searches then read the ring tap, whose
+* frequency times three is the output's, so a converter that drops cycles cannot mislead them; the
+* script still refuses a CLK_OUT window more than 1% off its target. In lab step runs at the three
+* corners (circuit of commit 337b41b) the ring came within 0.4% of its final frequency 26 ns after
+* the step from VDD to 1.0 GHz, and within 0.3% 40 ns after the step from 1.0 to 0.5 GHz, except
+* at fast (1.8%), which the next correction absorbs. A correction at 0.5 GHz is small and settles
+* in 24 ns. A step that reads within 0.5% opens its window at once. The solver tolerance resolves
+* the frequency to about 0.5% and the duty cycle to about 0.3 point (design notes).
 
 * operating point by Newton, falling back to a 1 us transient from the sources
 optran 1 1 1 1n 1u 0
 
-save v(clk_out) v(ready) v(vdd) v(window) v(xdut.clk_int) v(xdut.sum)
+save v(clk_out) v(ready) v(vdd) v(window) v(ring) v(xdut.sum)
 
 * release PD with VCTRL at VDD
 stop when time > 2n
@@ -27,120 +39,196 @@ let supply = v(vdd)[length(time) - 1]
 let half = supply / 2
 alter vpd dc = 0
 
-* frequency at VDD, 100 ns after release, once the bias and the duty loop have settled
-let mark = 102n
+* wait for READY, then mark the window at VDD from 4 ns after it, once GATE has opened
+delete all
+stop when v(ready) > $&half
+resume
+let mark = time[length(time) - 1] + 4n
 delete all
 stop when time > $&mark
 resume
-let start = mark - 8n
-let period = 0
-meas tran period trig v(xdut.clk_int) val=$&half rise=1 td=$&start targ v(xdut.clk_int) val=$&half rise=4 td=$&start
-if period <= 0
-  echo "search: clk_int gave no period at VCTRL = VDD"
-  let period = 1
-end
-let previous_v = supply
-let previous_f = 3 / period
-let guess = 0.65 * supply
+alter vwindow dc = 3
+let mark = mark + 10n
+delete all
+stop when time > $&mark
+resume
+alter vwindow dc = 0
 
-* search each target by the secant method on clk_int
+* search each target by the secant method, from 0.78 V for 1.0 GHz
+let present_v = 0.78
+let present_f = 0
+let lowest_v = supply
+let lowest_f = 1e12
+let nominal_gain = 3e9
 let index = 0
 while index < 2
   let target = 1.0e9 / (index + 1)
-  let present_v = guess
+  if index eq 0
+    let steps = 5
+    let first_settle = 26n
+    let settle = 26n
+    let reading = 7n
+    let span = 12n
+    let above_v = supply
+    let known = 0
+  else
+    let steps = 4
+    let first_settle = 40n
+    let settle = 24n
+    let reading = 14n
+    let span = 24n
+    let above_v = vctrl_1ghz_v
+    let known = 0
+  end
+  let below_v = 0
   let step = 0
-  while step < 8
+  while step < steps
     alter vctrl dc = $&present_v
-    let mark = mark + 30n
+    if step eq 0
+      let mark = mark + first_settle + reading
+    else
+      let mark = mark + settle + reading
+    end
     delete all
     stop when time > $&mark
     resume
-    let start = mark - 12n
+
+    * read one ring period, which fits down to 0.86 GHz and 0.43 GHz, and wait up to twice
+    * for a longer one where none fits
+    let start = mark - reading
     let period = 0
-    meas tran period trig v(xdut.clk_int) val=$&half rise=1 td=$&start targ v(xdut.clk_int) val=$&half rise=4 td=$&start
-    if period <= 0
-      * under three cycles in 12 ns (a step that landed near the floor): run 12 ns more and
-      * take one cycle in the last 24 ns, which reads down to about 0.08 GHz
-      let mark = mark + 12n
+    meas tran period trig v(ring) val=0 rise=1 td=$&start targ v(ring) val=0 rise=2 td=$&start
+    let wait = 0
+    while wait < 2
+      if period > 0
+        break
+      end
+      let mark = mark + 12n + wait * 18n
       delete all
       stop when time > $&mark
       resume
-      let start = mark - 24n
       let period = 0
-      meas tran period trig v(xdut.clk_int) val=$&half rise=1 td=$&start targ v(xdut.clk_int) val=$&half rise=2 td=$&start
-      let period = 3 * period
+      meas tran period trig v(ring) val=0 rise=1 td=$&start targ v(ring) val=0 rise=2 td=$&start
+      let wait = wait + 1
     end
     if period <= 0
-      echo "search: clk_int gave no period at VCTRL = $&present_v V"
+      echo "search: the ring gave no period at VCTRL = $&present_v V"
       break
     end
     let present_f = 3 / period
-    if abs(present_f / target - 1) < 0.004
+    let step = step + 1
+    if present_f < lowest_f
+      let lowest_v = present_v
+      let lowest_f = present_f
+    end
+    if abs(present_f / target - 1) < 0.005
       break
     end
-    if present_f = previous_f
-      echo "search: no frequency change between two steps"
-      break
+
+    * keep the bracket that the readings give
+    if present_f < target
+      if present_v > below_v
+        let below_v = present_v
+      end
+    else
+      if present_v < above_v
+        let above_v = present_v
+      end
     end
-    let next_v = present_v + (target - present_f) * (present_v - previous_v) / (present_f - previous_f)
+
+    * secant of the last two readings, with the gain held within half and twice its nominal
+    * value, because the curve is flat near the clamp at fast
+    let gain = nominal_gain
+    if known > 0
+      if abs(present_v - previous_v) > 1m
+        let gain = (present_f - previous_f) / (present_v - previous_v)
+      end
+    end
+    if gain < 0.5 * nominal_gain
+      let gain = 0.5 * nominal_gain
+    end
+    if gain > 2 * nominal_gain
+      let gain = 2 * nominal_gain
+    end
+    let next_v = present_v + (target - present_f) / gain
+
+    * bisect where the secant leaves the bracket, and limit each step to 0.2 V
+    if below_v > 0
+      if next_v <= below_v
+        let next_v = (below_v + above_v) / 2
+      end
+      if next_v >= above_v
+        let next_v = (below_v + above_v) / 2
+      end
+    end
+    if next_v < present_v - 0.2
+      let next_v = present_v - 0.2
+    end
+    if next_v > present_v + 0.2
+      let next_v = present_v + 0.2
+    end
+    if next_v < 0.2
+      let next_v = 0.2
+    end
+    if next_v > supply
+      let next_v = supply
+    end
     let previous_v = present_v
     let previous_f = present_f
+    let known = 1
     let present_v = next_v
-
-    * limit each step to 0.15 V, because the curve is flat near the clamp at fast
-    if present_v < previous_v - 0.15
-      let present_v = previous_v - 0.15
-    end
-    if present_v > previous_v + 0.15
-      let present_v = previous_v + 0.15
-    end
-    if present_v < 0.2
-      let present_v = 0.2
-    end
-    if present_v > supply
-      let present_v = supply
-    end
-    let step = step + 1
   end
-  alter vctrl dc = $&present_v
-  if step > 7
-    let mark = mark + 30n
+
+  * a search that ran out of steps settles at its last level before the window
+  if step eq steps
+    alter vctrl dc = $&present_v
+    let mark = mark + settle
     delete all
     stop when time > $&mark
     resume
   end
+  let marker = index + 1
+  alter vwindow dc = $&marker
+  let mark = mark + span
+  delete all
+  stop when time > $&mark
+  resume
+  alter vwindow dc = 0
+
   if index eq 0
     let vctrl_1ghz_v = present_v
+    let steps_1ghz = step
 
-    * wait for READY, then mark the 1.0 GHz window from 5 ns after it, once GATE has opened
-    delete all
-    stop when v(ready) > $&half
-    resume
-    let mark = time[length(time) - 1] + 5n
-    delete all
-    stop when time > $&mark
-    resume
-    alter vwindow dc = 1
-    let mark = mark + 14n
-    delete all
-    stop when time > $&mark
-    resume
-    alter vwindow dc = 0
-    let guess = present_v - 0.19
+    * start 0.5 GHz between the lowest reading and 1.0 GHz where a reading fell under
+    * 0.75 GHz, else a step from 1.0 GHz at the local gain, 15% longer for the curve's bend;
+    * the model's curves give 0.53 to 0.69 of the gain at 1.0 GHz near 0.5 GHz
+    let local_gain = nominal_gain
+    if known > 0
+      if abs(present_v - previous_v) > 5m
+        let local_gain = (present_f - previous_f) / (present_v - previous_v)
+      end
+    end
+    if local_gain < 0.5 * nominal_gain
+      let local_gain = 0.5 * nominal_gain
+    end
+    if local_gain > 2 * nominal_gain
+      let local_gain = 2 * nominal_gain
+    end
+    let next_v = present_v - 1.15 * 0.5e9 / local_gain
+    if lowest_f < 0.75e9
+      if present_v - lowest_v > 20m
+        let next_v = present_v + (0.5e9 - present_f) * (present_v - lowest_v) / (present_f - lowest_f)
+      end
+    end
+    let nominal_gain = 0.65 * local_gain
+    let present_v = next_v
   else
     let vctrl_500mhz_v = present_v
-
-    * mark the 0.5 GHz window
-    alter vwindow dc = 2
-    let mark = mark + 24n
-    delete all
-    stop when time > $&mark
-    resume
-    alter vwindow dc = 0
+    let steps_500mhz = step
   end
   let index = index + 1
 end
-print vctrl_1ghz_v vctrl_500mhz_v
+print vctrl_1ghz_v vctrl_500mhz_v steps_1ghz steps_500mhz
 
 set wr_singlescale
 set wr_vecnames

@@ -2,6 +2,12 @@ cinchclock function testbench
 
 .include macro_fixture.spice
 
+* KLU runs the operating point and each time point faster than the sparse solver; it found the
+* operating point of every run of this bench in a lab check on the circuit of commit 337b41b,
+* where it lost a slow start-up sample and the span run at typical and -40 C; the README's CI
+* section says which runs of this circuit found it
+.option klu
+
 .control
 * CLK_OUT and the ring tap are compared over at least twelve output cycles at each end: from
 * 10 ns after READY at VDD, and from 70 ns after the step at 0.3 V, where twelve cycles at the

@@ -2,6 +2,12 @@ cinchclock linearity testbench
 
 .include macro_fixture.spice
 
+* KLU runs the operating point and each time point faster than the sparse solver; it found the
+* operating point of every run of this bench in a lab check on the circuit of commit 337b41b,
+* where it lost a slow start-up sample and the span run at typical and -40 C; the README's CI
+* section says which runs of this circuit found it
+.option klu
+
 * window marker for the script: the number of the sweep point
 vwindow window 0 dc 0
 rwindow window 0 1meg

@@ -2,13 +2,19 @@ cinchclock supply-current testbench
 
 .include macro_fixture.spice
 
+* KLU runs the operating point and each time point faster than the sparse solver; it found the
+* operating point of every run of this bench in a lab check on the circuit of commit 337b41b,
+* where it lost a slow start-up sample and the span run at typical and -40 C; the README's CI
+* section says which runs of this circuit found it
+.option klu
+
 * window marker for the script: 1 at 1.0 GHz, 3 at the same VCTRL with VDD 5% higher
 vwindow window 0 dc 0
 rwindow window 0 1meg
 
 .control
-* The search runs on clk_int from 100 ns after release, while the sequencer counts towards READY,
-* as in the duty bench. The supply current is averaged over whole ring periods of CLK_OUT in a
+* The search runs on clk_int from 100 ns after release, while the sequencer counts towards
+* READY. The supply current is averaged over whole ring periods of CLK_OUT in a
 * 16 ns window from 5 ns after READY, and the frequency after the VDD step is read after 40 ns,
 * over a 14 ns window.
 

@@ -2,6 +2,12 @@ cinchclock wake-up testbench
 
 .include macro_fixture.spice
 
+* KLU runs the operating point and each time point faster than the sparse solver; it found the
+* operating point of every run of this bench in a lab check on the circuit of commit 337b41b,
+* where it lost a slow start-up sample and the span run at typical and -40 C; the README's CI
+* section says which runs of this circuit found it
+.option klu
+
 .control
 * The first wake runs 200 ns at the floor, so that a settling time up to the 150 ns limit still
 * leaves the ten settled cycles that the script averages; the second runs to 12 ns after READY,

@@ -1,6 +1,6 @@
 """cinchclock measurements."""
 
-from cinchclock.clock import ClockFigures, Settling, clock_figures, settling
+from cinchclock.clock import ClockFigures, PhaseSpread, Settling, clock_figures, phase_spread, settling
 from cinchclock.errors import MeasurementError
 from cinchclock.linearity import Linearity, linearity
 from cinchclock.report import format_figure, print_figures
@@ -26,6 +26,7 @@ __all__ = [
     "Linearity",
     "LoopFigures",
     "MeasurementError",
+    "PhaseSpread",
     "Pulse",
     "Runt",
     "Settling",
@@ -41,6 +42,7 @@ __all__ = [
     "high_pulses",
     "last_pulse_before",
     "linearity",
+    "phase_spread",
     "phase_margin",
     "print_figures",
     "read_wrdata",

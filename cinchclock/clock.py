@@ -34,6 +34,15 @@ class ClockFigures:
 
 
 @dataclass(frozen=True)
+class PhaseSpread:
+    """Mean period of each output phase, with a common linear drift taken out."""
+
+    means: np.ndarray
+    spread: float
+    resolution: float
+
+
+@dataclass(frozen=True)
 class Settling:
     """Cycle-by-cycle frequency after an event, and when it stays near its final value."""
 
@@ -73,6 +82,44 @@ def clock_figures(
     falls = falling[np.searchsorted(falling, rising[:-1], side="right")]
     high_times = falls - rising[:-1]
     return ClockFigures(rising_edges=rising, periods=periods, duty_cycles=high_times / periods)
+
+
+def phase_spread(periods, phases: int = 3) -> PhaseSpread:
+    """Largest difference between the phases' mean periods, as a fraction of the mean period.
+
+    Cycle n belongs to phase n mod phases. The means come from a least-squares fit with one
+    level for each phase and a slope common to all, so that a clock still drifting after a
+    step does not bias the later phases. The resolution is the standard error of the spread,
+    from the scatter of the cycles about the fit.
+    """
+    periods = np.asarray(periods, dtype=float)
+    if periods.ndim != 1 or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise MeasurementError("periods must be finite and positive")
+    if phases < 2 or periods.size % phases or periods.size < 3 * phases:
+        raise MeasurementError(
+            f"{periods.size} cycle(s) do not make whole groups of {phases} with at least three of each"
+        )
+
+    # Fit one level per phase and a common slope
+    index = np.arange(periods.size)
+    design = np.zeros((periods.size, phases + 1))
+    design[index, index % phases] = 1.0
+    design[:, phases] = index - index.mean()
+    levels, _, _, _ = np.linalg.lstsq(design, periods, rcond=None)
+    residual = periods - design @ levels
+    scatter = float(np.sum(residual**2)) / (periods.size - phases - 1)
+    covariance = scatter * np.linalg.inv(design.T @ design)
+
+    # Spread between the longest and shortest phase
+    means = levels[:phases]
+    longest, shortest = int(np.argmax(means)), int(np.argmin(means))
+    variance = covariance[longest, longest] + covariance[shortest, shortest] - 2 * covariance[longest, shortest]
+    mean = float(periods.mean())
+    return PhaseSpread(
+        means=means,
+        spread=float(means[longest] - means[shortest]) / mean,
+        resolution=float(np.sqrt(max(variance, 0.0))) / mean,
+    )
 
 
 def settling(

@@ -172,37 +172,52 @@ def test_function_ratio(tmp_path, monkeypatch, vdd, division):
 
 # Duty and supply records
 
-@lru_cache(maxsize=None)
-def duty_files(vdd, first_duty, second_duty, scale=1.0):
-    """Duty record whose window clocks run at scale times 1.0 and 0.5 GHz."""
-    time = grid(74 * NS)
-    marker = stepped(time, 0, [(10 * NS, 1), (34 * NS, 0), (50 * NS, 2)])
+PHASE_PATTERN = (2 / 3, -1 / 3, -1 / 3)
 
-    # Hold 30% except in the first nine cycles after 1 ns of each window
-    rises, widths = [2.3 * NS], []
-    measured = {round(11.3 + cycle, 1): 0.5 for cycle in range(9)}
-    measured.update({round(52.3 + 2 * cycle, 1): 0.5 for cycle in range(9)})
-    measured[14.3] = first_duty
-    measured[56.3] = second_duty
-    for _ in range(CYCLE_LIMIT):
-        period = (1 * NS if rises[-1] < 38 * NS else 2 * NS) / scale
-        widths.append(measured.get(round(rises[-1] / NS, 1), 0.3) * period)
-        if rises[-1] + period > time[-1]:
+
+@lru_cache(maxsize=None)
+def duty_files(vdd, first_duty, second_duty, scale=1.0, spread=(0.0, 0.0), jitter=0.0):
+    """Duty record: a window at VDD (0.8 ns cycles), then windows at scale times 1.0 and 0.5 GHz.
+
+    The cycles at VDD and at 1.0 GHz repeat a three-cycle pattern whose longest and shortest
+    periods differ by the given spread of the mean period; jitter adds that share of the period
+    to every other cycle.
+    """
+    time = grid(88 * NS)
+    marker = stepped(time, 0, [(4 * NS, 3), (14 * NS, 0), (24 * NS, 1), (48 * NS, 0), (64 * NS, 2)])
+
+    # Run 0.8 ns cycles to 16 ns, 1 ns to 52 ns, then 2 ns
+    rises = [2.3 * NS]
+    for cycle in range(CYCLE_LIMIT):
+        start = rises[-1]
+        if start < 16 * NS:
+            base, amount = 0.8 * NS, spread[0]
+        elif start < 52 * NS:
+            base, amount = NS / scale, spread[1]
+        else:
+            base, amount = 2 * NS / scale, 0.0
+        period = base * (1 + amount * PHASE_PATTERN[cycle % 3] + jitter * (cycle % 2))
+        if start + period > time[-1]:
             break
-        rises.append(rises[-1] + period)
-    edges = pulse_train(rises, widths)
+        rises.append(start + period)
+    rises = np.array(rises)
+
+    # Hold 30% except in the first nine cycles of each target window, one of them at its own duty
+    duties = np.full(rises.size, 0.3)
+    for opening, special in ((24 * NS, first_duty), (64 * NS, second_duty)):
+        judged = np.flatnonzero(rises >= opening + 1 * NS)[:9]
+        duties[judged] = 0.5
+        duties[judged[3]] = special
+    periods = np.diff(rises)
+    edges = pulse_train(rises[:-1], duties[:-1] * periods)
     clock = logic(time, edges, vdd)
 
-    # Scale the combiner step by window (80 mV, then 120 mV)
-    step = stepped(time, 0.3, [(10 * NS, 0.08), (34 * NS, 0.3), (50 * NS, 0.12)])
+    # Scale the combiner step by window (200 mV at VDD, 80 mV, then 120 mV)
+    step = stepped(time, 0.3, [(4 * NS, 0.2), (14 * NS, 0.3), (24 * NS, 0.08), (48 * NS, 0.3), (64 * NS, 0.12)])
     columns = {
         "v(clk_out)": clock,
-        "v(ready)": logic(time, [1.5 * NS], vdd),
-        "v(vctrl)": stepped(time, vdd, [(6 * NS, 0.62 * vdd), (34 * NS, 0.4 * vdd)]),
         "v(window)": marker,
-        "v(xdut.clk_int)": logic(time, np.array(edges) - 0.15 * NS, vdd),
         "v(xdut.sum)": 0.55 + step * clock / vdd,
-        "v(xdut.ref)": np.full(time.size, 0.4),
     }
     return {"wave.txt": table_text(time, columns)}
 
@@ -220,8 +235,29 @@ def test_duty(tmp_path, monkeypatch, vdd, first_duty, second_duty):
     check(figures, "duty_500mhz_max_pct", max(second_duty, 0.5) * 100)
     check(figures, "f_1ghz_ghz", 1.0)
     check(figures, "f_500mhz_ghz", 0.5)
+    check(figures, "sum_step_vdd_mv", 200.0)
     check(figures, "sum_step_1ghz_mv", 80.0)
     check(figures, "sum_step_500mhz_mv", 120.0)
+    check(figures, "f_vdd_ghz", 1.25)
+
+
+@pytest.mark.parametrize("spread", [(0.012, 0.004), (0.003, 0.025)])
+def test_duty_phase_spread(tmp_path, monkeypatch, spread):
+    use_run(tmp_path, monkeypatch, duty_files(1.2, 0.5, 0.5, spread=spread), 1.2)
+    figures = duty.measure()
+    print(f"duty with phase spreads of {spread[0]:.1%} at VDD and {spread[1]:.1%} at 1.0 GHz:")
+    check(figures, "phase_spread_vdd_pct", spread[0] * 100, rel=1e-3)
+    check(figures, "phase_spread_1ghz_pct", spread[1] * 100, rel=1e-3)
+    check(figures, "phase_spread_pct", max(spread) * 100, rel=1e-3)
+    check(figures, "f_vdd_ghz", 1.25, rel=1e-3)
+    check(figures, "f_1ghz_ghz", 1.0, rel=1e-3)
+
+
+def test_duty_phase_spread_needs_steady_cycles(tmp_path, monkeypatch):
+    use_run(tmp_path, monkeypatch, duty_files(1.2, 0.5, 0.5, spread=(0.01, 0.01), jitter=0.02), 1.2)
+    print("duty with every other cycle 2% long: expecting a measurement error")
+    with pytest.raises(MeasurementError, match="resolves only"):
+        duty.measure()
 
 
 @pytest.mark.parametrize("scale", [0.985, 1.015])
@@ -368,9 +404,9 @@ def test_wake(tmp_path, monkeypatch):
 
 
 @lru_cache(maxsize=None)
-def pd_files(vdd):
+def pd_files(vdd, hold=135 * NS):
     entry = 20.1 * NS
-    time = grid(entry + 140 * NS)
+    time = grid(entry + min(hold, 140 * NS) + 2 * NS)
 
     # Clip the last pulse after PD and add a runt on each side of it
     rises = list(np.arange(3.4, 19.5, 1.0) * NS) + [20.4 * NS]
@@ -384,6 +420,7 @@ def pd_files(vdd):
         "v(clk_out)": clock,
         "v(ready)": logic(time, [3 * NS], vdd),
         "v(pd)": logic(time, [1 * NS, entry], vdd, start_high=True),
+        "v(hold)": np.full(time.size, hold),
         "i(vdd)": -current,
         "v(xdut.clk_int)": logic(time, half_duty(np.arange(2.3, 20.4, 1.0) * NS), vdd),
     }
@@ -399,6 +436,16 @@ def test_pd(tmp_path, monkeypatch):
     check(figures, "last_pulse_pct", 70.0)
     check(figures, "last_pulse_ps", 350.0)
     check(figures, "last_pulse_after_pd_ps", 300.0)
+    check(figures, "runts_after_pd", 1.0)
+
+
+def test_pd_short_hold_reads_no_current(tmp_path, monkeypatch):
+    vdd = 1.2
+    use_run(tmp_path, monkeypatch, pd_files(vdd, hold=40 * NS), vdd)
+    figures = pd.measure()
+    print(f"pd at {vdd} V, held 40 ns after PD: {sorted(figures)}")
+    assert "idd_ua" not in figures
+    check(figures, "last_pulse_pct", 70.0)
     check(figures, "runts_after_pd", 1.0)
 
 

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from cinchclock import MeasurementError, clock_figures, settling
+from cinchclock import MeasurementError, clock_figures, phase_spread, settling
 from waveform_shapes import clock_edges, digital_wave, resample
 
 SUPPLY = 1.2
@@ -145,3 +145,37 @@ def test_short_record_is_refused():
     with pytest.raises(MeasurementError, match="needed"):
         settling(edges, 0.0, settled_cycles=50)
     assert settling(edges, 0.0, settled_cycles=48).settle_time == 0.0
+
+
+# Phase spread
+
+@pytest.mark.parametrize("drift", [0.0, 0.002, -0.001])
+def test_phase_spread_of_a_pattern_with_drift(drift):
+    # Phases at +1.0%, -0.5% and -0.5% of 1 ns, with the period drifting by a share of 1 ns per cycle
+    pattern = np.tile([1.01, 0.995, 0.995], 5)
+    periods = NS * (pattern + drift * np.arange(pattern.size))
+    result = phase_spread(periods)
+    expected = 0.015 * NS / periods.mean()
+    print(f"drift {drift:.1%} per cycle: spread {result.spread:.5%} (expected {expected:.5%}), resolution {result.resolution:.2e}")
+    assert result.spread == pytest.approx(expected, rel=1e-9)
+    assert result.resolution < 1e-9
+    assert np.argmax(result.means) == 0
+
+
+def test_phase_spread_resolution_follows_the_scatter():
+    rng = np.random.default_rng(7)
+    pattern = np.tile([1.0, 1.01, 0.99], 4)
+    scatter = 0.001
+    periods = NS * (pattern + scatter * rng.standard_normal(pattern.size))
+    result = phase_spread(periods)
+    expected = scatter * np.sqrt(2 / 4)
+    print(f"scatter {scatter:.1%} over four cycles a phase: resolution {result.resolution:.3%} (about {expected:.3%})")
+    assert 0.4 * expected < result.resolution < 2.5 * expected
+    assert result.spread == pytest.approx(0.02, abs=4 * expected)
+
+
+@pytest.mark.parametrize("count", [6, 10])
+def test_phase_spread_needs_whole_groups_of_three(count):
+    print(f"{count} cycles: expecting a measurement error")
+    with pytest.raises(MeasurementError, match="whole groups"):
+        phase_spread(np.full(count, NS))

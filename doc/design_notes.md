@@ -242,7 +242,7 @@ The clean-clone CI of commit 8e9223c used 656 CPU-minutes. Lab runs of the macro
 
 KLU at reltol 1e-3 stayed within 0.02% of the reference in frequency at slow and fast too, but lost more operating points (previous note). The macro configuration now runs reltol 1e-3 with the sparse solver and `noopalter`, so the frequency figures resolve to about 0.5% and the duty cycle to about 0.3 point, as each deck says. The drawn core's own configuration keeps reltol 1e-4. The other savings came from the benches:
 - The transient operating point runs 1 us instead of 2 us; IREF, the slowest parked node, is within 0.1 mV of its 2 us value.
-- The duty and supply benches search 1.0 GHz on clk_int from 100 ns after release, while the sequencer counts, and read CLK_OUT once READY is high. The 0.5 GHz search follows READY and is read at once, because a 0.5 GHz value found during the count had drifted by the time its window came (attempt 2 below). A search begun 30 ns after release wandered between 0.44 and 1.3 GHz in sample 1, because the clock had not settled, so the first reading is taken at 100 ns. Each search step is limited to 0.15 V, because near the clamp at fast two readings barely differ and the secant step ran to the 0.2 V stop.
+- The supply bench searches 1.0 GHz on clk_int from 100 ns after release, while the sequencer counts, and reads CLK_OUT once READY is high. The duty bench did the same, with its 0.5 GHz search after READY and read at once, because a 0.5 GHz value found during the count had drifted by the time its window came (attempt 2 below); it now searches after READY on the ring tap (note "Duty search on the ring tap after READY"). A search begun 30 ns after release wandered between 0.44 and 1.3 GHz in sample 1, because the clock had not settled, so the first reading is taken at 100 ns. Each search step is limited to 0.15 V, because near the clamp at fast two readings barely differ and the secant step ran to the 0.2 V stop.
 - The windows hold twelve cycles, whole ring periods, at the lowest frequency that each has at any corner, instead of running to fixed ends: the floor of span and function 145 ns after the step instead of 200 ns, the start-up record 78 ns instead of 92 ns (76 ns in the clean-clone CI run of commit 8c79d67, where the start-up script also accepted nine cycles; it needs twelve again, as the windows of the first cut were made to hold at least ten, and the 30 slow samples then read 1.103 to 1.242 GHz in signoff sim at slow), the linearity sweep up to 1.0 GHz instead of 1.1 GHz.
 - Every deck saves only the nodes that its script and its control block read.
 - The power-down rows at typical no longer run the deck's own phase twice.
@@ -392,3 +392,25 @@ With these sizes the decision signal a - b over the last 40 ns of the crossing p
 ## Start-up boost after a short PD pulse
 
 A PD pulse of 1 ns while running does not park the analog blocks, because the park waits for PD's delayed copy. But the start-up boost, which lifts VBN for a few ns after PD falls, was armed by PD itself, so it fired after the short pulse as well: VBN rose to 0.93 V, the replica loop drove VBP to 0.09 V, and when the boost ended the loads were far too strong for the current, so the ring stopped from 46 to about 70 ns (lab run of the analog chain at fast, pulse at 32 ns). The boost's timing capacitor is now reset by the park instead of PD, so only a release from a real park boosts. After the same pulse the ring keeps running and clk_int stays within 0.1% of three times the ring (same lab run), and the step_ratio bench's PD-pulse window reads 2.9988 at fast.
+
+## Duty search on the ring tap after READY
+
+The duty bench searched 1.0 GHz on clk_int while the sequencer counted and read CLK_OUT after READY. Its 1.0 GHz window at fast landed at 0.9835 GHz, 1.7% off, and the script refused it (signoff sim duty at fast, on this revision's circuit with the search before this change); in earlier revisions the converter's sub-rate states after a step misled the search (design review DC-7). The bench now holds VCTRL at VDD until READY and reads a CLK_OUT window there before any step, for the phase spread at VDD. The searches then read the differential ring tap p1 - n1, whose frequency times three is the output's whatever the converter does. Each step settles 26 ns (1.0 GHz) or 24 ns (0.5 GHz, 40 ns for its first step) and reads one ring period. A search keeps the bracket that its readings give, takes a secant step with the gain held within half and twice its nominal value, bisects where the secant leaves the bracket, and stops within 0.5%, or after five steps at 1.0 GHz and four at 0.5 GHz; the script still refuses a CLK_OUT window more than 1% off its target, so a search that misses fails the run.
+
+In signoff sim duty on this revision the searches took two and two steps at typical (windows at 0.9973 and 0.5004 GHz) and four and four at fast (0.9970 and 0.4991 GHz), where the duty cycle reads 48.96 to 49.77% and the fast corner gives a figure for the first time. Over the ten typical samples every search that ran landed within 1% of its target; what the samples show is in the next note.
+
+## Output edges over mismatch
+
+The duty bench of this revision over the ten typical samples (signoff sim duty at typical with 10 samples, extracted core) gives figures in six samples only. The duty cycle runs from 37.98% (sample 9, 0.5 GHz window) to 59.48% (sample 3, 1.0 GHz window), and samples 3, 9 and 10 miss the 42 to 58% of the rows. Samples 1, 2, 7 and 8 give no figure, because their CLK_OUT window at VDD, which the bench now reads first, holds fewer than nine full-swing cycles: sample 1 gives pulses that peak at 0.83 to 0.98 V in every third cycle, under the 90% level, and in samples 2, 7 and 8 READY comes 60 to 230 ns late and CLK_OUT runs at 0.5 to 1.0 GHz, so clk_int drops cycles at VCTRL = VDD. The phase spread over the samples that gave one runs from 5.1% to 21.8%, against 0.33% in the nominal run.
+
+Reading sample 1 at VDD node by node (lab copy of its run, the ring taps and the Gm nodes saved) shows where the edges move. The ring runs at 0.49 GHz. The crossings of the three taps that feed the Gm cells come 323 to 426 ps apart against 372 ps on average, and the tap p1 - n1 has half periods of 1015 and 1214 ps, so the ring itself is 10 points off 50% at that tap. The Gm cells' first two stages add 392 to 436 ps of delay, each edge of their own, and from the second-stage output to the a = b crossing another 172 to 234 ps, up and down steps of one cell differing by 62 ps; sum - ref swings from -155 to +131 mV, so the reference sits 12 mV off the middle of the step. The a = b crossings then come 280 to 476 ps apart, and the converter cannot finish a pulse between the closest two. Every part of the path has edges of 200 ps or more, so a few millivolts of offset anywhere in it move an edge by tens of picoseconds.
+
+A sample's mean is also off: sample 9 reads 38.0 to 45.1% at 0.5 GHz, so the duty loop does not bring the average back to 50%. The whole path from a - b to clk_int gave 70 mV of 3-sigma offset, because the converter's first stage has a gain of 0.32 (path_offset, previous revision), while the loop's range is about 9 mV, held inside the converter's hysteresis so that it cannot make the converter toggle on a static input (see "Converter and duty loop as one oscillator").
+
+| Attempt | Change (lab copies of the samples' runs, extracted core resized in its netlist) | Result, duty cycle over the 1.0 and 0.5 GHz windows |
+|---|---|---|
+| 1 | Gm first- and second-stage loads at twice their width and length (3.2u/0.52u and 2u/0.52u) | sample 3: 48.16 to 61.20%, sample 9: 34.65 to 44.66%, sample 1: no figure (VDD window); nominal top 1.481 GHz against 1.435; no better |
+| 2 | ring loads at twice their width and length (2.8u/0.26u) | the ring gives no clk_int cycle in the 0.5 GHz window in the nominal run and in samples 3 and 9, sample 1 still no figure; not kept |
+| 3 | duty loop tail and hysteresis pair at twice their current (6 and 10 uA) | sample 3: 47.04 to 59.34%, sample 9: 38.87 to 47.49%, sample 10: 41.05 to 50.99%, nominal 48.40 to 50.15%; about one point better, still out |
+
+None of the three reaches 42 to 58% in every sample, and none is kept; duty_mismatch_min and duty_mismatch_max stay in the pending list with their figures. The levers left are in the architecture: edges several times faster through the Gm cells and the converter, or a converter whose first stage has gain, so that its offset no longer needs a loop range wider than its hysteresis; each needs the core redrawn. Enlarging the ring's pairs and loads together was tried on the schematic core of the first cut and cut the spread only to 44.5 to 55.1% while lowering the top at slow and 85 C to 1.23 GHz (see "Duty cycle over mismatch set by offsets after the sum").
