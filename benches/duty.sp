@@ -54,11 +54,27 @@ stop when time > $&mark
 resume
 alter vwindow dc = 0
 
-* search each target by the secant method, from 0.78 V for 1.0 GHz
-let present_v = 0.78
+* the ring period at VDD sets where each search starts: over the three corners the VCTRL of
+* 1.0 GHz and of 0.5 GHz lie within 2 mV of straight lines in 1 / f_top, the output frequency
+* at VDD in GHz (signoff sim duty at typical, slow and fast, nominal, this revision: f_top 1.435,
+* 1.249 and 1.766 GHz, 1.0 GHz at 0.776, 0.932 and 0.577 V, 0.5 GHz at 0.594, 0.783 and 0.362 V)
+let start = mark - 10n
+let top_period = 0
+meas tran top_period trig v(ring) val=0 rise=1 td=$&start targ v(ring) val=0 rise=2 td=$&start
+if top_period <= 0
+  echo "search: the ring gave no period at VCTRL = VDD"
+  let top_period = 2n
+end
+let inverse_top = top_period / 3 * 1e9
+let guess_1ghz_v = 0.577 + 1.517 * (inverse_top - 0.566)
+let guess_500mhz_v = 0.362 + 1.797 * (inverse_top - 0.566)
+
+* search each target by the secant method
+let present_v = guess_1ghz_v
+if present_v > supply
+  let present_v = supply
+end
 let present_f = 0
-let lowest_v = supply
-let lowest_f = 1e12
 let nominal_gain = 3e9
 let index = 0
 while index < 2
@@ -117,10 +133,6 @@ while index < 2
     end
     let present_f = 3 / period
     let step = step + 1
-    if present_f < lowest_f
-      let lowest_v = present_v
-      let lowest_f = present_f
-    end
     if abs(present_f / target - 1) < 0.005
       break
     end
@@ -199,9 +211,7 @@ while index < 2
     let vctrl_1ghz_v = present_v
     let steps_1ghz = step
 
-    * start 0.5 GHz between the lowest reading and 1.0 GHz where a reading fell under
-    * 0.75 GHz, else a step from 1.0 GHz at the local gain, 15% longer for the curve's bend;
-    * the model's curves give 0.53 to 0.69 of the gain at 1.0 GHz near 0.5 GHz
+    * start 0.5 GHz on its line, moved by the error of the 1.0 GHz start
     let local_gain = nominal_gain
     if known > 0
       if abs(present_v - previous_v) > 5m
@@ -214,11 +224,9 @@ while index < 2
     if local_gain > 2 * nominal_gain
       let local_gain = 2 * nominal_gain
     end
-    let next_v = present_v - 1.15 * 0.5e9 / local_gain
-    if lowest_f < 0.75e9
-      if present_v - lowest_v > 20m
-        let next_v = present_v + (0.5e9 - present_f) * (present_v - lowest_v) / (present_f - lowest_f)
-      end
+    let next_v = guess_500mhz_v + present_v - guess_1ghz_v
+    if next_v < 0.2
+      let next_v = 0.2
     end
     let nominal_gain = 0.65 * local_gain
     let present_v = next_v

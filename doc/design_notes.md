@@ -397,7 +397,9 @@ A PD pulse of 1 ns while running does not park the analog blocks, because the pa
 
 The duty bench searched 1.0 GHz on clk_int while the sequencer counted and read CLK_OUT after READY. Its 1.0 GHz window at fast landed at 0.9835 GHz, 1.7% off, and the script refused it (signoff sim duty at fast, on this revision's circuit with the search before this change); in earlier revisions the converter's sub-rate states after a step misled the search (design review DC-7). The bench now holds VCTRL at VDD until READY and reads a CLK_OUT window there before any step, for the phase spread at VDD. The searches then read the differential ring tap p1 - n1, whose frequency times three is the output's whatever the converter does. Each step settles 26 ns (1.0 GHz) or 24 ns (0.5 GHz, 40 ns for its first step) and reads one ring period. A search keeps the bracket that its readings give, takes a secant step with the gain held within half and twice its nominal value, bisects where the secant leaves the bracket, and stops within 0.5%, or after five steps at 1.0 GHz and four at 0.5 GHz; the script still refuses a CLK_OUT window more than 1% off its target, so a search that misses fails the run.
 
-In signoff sim duty on this revision the searches took two and two steps at typical (windows at 0.9973 and 0.5004 GHz) and four and four at fast (0.9970 and 0.4991 GHz), where the duty cycle reads 48.96 to 49.77% and the fast corner gives a figure for the first time. Over the ten typical samples every search that ran landed within 1% of its target; what the samples show is in the next note.
+In signoff sim duty on this revision, with the 1.0 GHz search starting from 0.78 V, the searches took two and two steps at typical (windows at 0.9973 and 0.5004 GHz), four and four at slow and four and four at fast (0.9970 and 0.4991 GHz), where the duty cycle reads 48.96 to 49.77% and the fast corner gives a figure for the first time. Over the ten typical samples every search that ran landed within 1% of its target; what the samples show is in the next note.
+
+Those three nominal runs put the VCTRL of 1.0 GHz at 0.776, 0.932 and 0.577 V and that of 0.5 GHz at 0.594, 0.783 and 0.362 V, with the output at 1.435, 1.249 and 1.766 GHz at VDD. Both lie within 2 mV of straight lines in the inverse of the top frequency, so each search now starts on its line, from the ring period read in the window at VDD, and the 0.5 GHz start is moved by the error of the 1.0 GHz start. The same runs then took one and two steps at typical, one and two at slow and one and four at fast, and ended 33, 73 and 99 ns of simulated time sooner (371, 402 and 425 s against 448 and 464 s at slow and fast).
 
 ## Output edges over mismatch
 
