@@ -221,7 +221,7 @@ Review of the revised output path
 Review of the drawn core
 ------------------------
 
-The landed drawn core was run on a fresh clone, and its waveforms were read node by node. DC-3, DC-4, DC-8, DC-9 and DC-10 were measured again on the clean-clone CI run of commit 8e9223c.
+The landed drawn core was run on a fresh clone, and its waveforms were read node by node. DC-3, DC-4, DC-8, DC-9 and DC-10 were measured again on the clean-clone CI run of commit 8e9223c. DC-1, DC-2, DC-4, DC-5, DC-7 and DC-10 were taken up in the revision with the tiled Gm cells, and their last column names the runs of that revision.
 
 .. list-table::
    :header-rows: 1
@@ -238,13 +238,13 @@ The landed drawn core was run on a fresh clone, and its waveforms were read node
      - high
      - The three active paths and the dummies drawn as one repeated tile.
      - own row phase_spread; wake rows at fast
-     - no; the layout is not redrawn, and the wake rows at fast stay in signoff/pending
+     - yes; every Gm cell is drawn as one tile, each Gm tail node carries 6.6 fF of wiring (design notes, "Gm cells drawn as one tile"); the row phase_spread reads 0.33, 0.81 and 1.38% at typical, slow and fast, and the wake rows give figures at fast (clean-clone CI run recorded in the README)
    * - DC-2
      - The duty search at fast lands 2% off 1.0 GHz, so the duty rows give no figure there.
      - high
      - A search that lands within 1% at every corner; a miss still fails the run.
      - duty rows at fast and over the ten samples
-     - no; at fast the converter drops into states at a fraction of the ring rate after VCTRL steps (DC-7), and the 1.0 GHz window runs 15% off (signoff/pending)
+     - partly; the searches read the ring tap and land within 1% at every corner, and the duty rows are met at fast; four of the ten typical samples give no figure, because their CLK_OUT window at VDD, read before the searches, holds fewer than nine full-swing cycles (DC-10; signoff/pending)
    * - DC-3
      - CI took 89 minutes on 8 cores and 656 CPU-minutes.
      - high
@@ -256,13 +256,13 @@ The landed drawn core was run on a fresh clone, and its waveforms were read node
      - high
      - The duty loop's correction must not make the converter toggle on a static input.
      - own row stopped_ring: clk_int edges in 1 us with the core's tail bias at VSS, every corner
-     - the row exists and misses at every corner (ten edges within 35 to 64 ns of release); signoff/pending
+     - yes; no clk_int edge in 1 us at any corner, with a duty loop whose range stays inside a hysteresis pair of the converter (design notes, "Converter and duty loop as one oscillator"); a planted fault widens the range and fails the row
    * - DC-5
      - Little margin on the extracted core: top at slow and 85 C 1.063 GHz, 2.87 mA at 1.0 GHz.
      - medium
      - Record each ring net's capacitance by component; a Gm first stage with gain.
      - span at slow; the extraction breakdown in the design notes
-     - no
+     - yes; the Gm inputs shrink to 8u/0.5u behind a first stage with gain, the top at slow and 85 C rises to 1.124 GHz and the current at 1.0 GHz falls to 2.625 mA (design notes, "Gm cells with gain"); the ring nets' split into ring devices, Gm inputs and wiring is recorded for the first Gm sizes and was not rerun for the smaller inputs
    * - DC-6
      - The parked operating point depends on the bench reference and on the bench's operating-point settings; 27 source nodes are held only by leakage in PD.
      - high
@@ -274,7 +274,7 @@ The landed drawn core was run on a fresh clone, and its waveforms were read node
      - high
      - Rule 2 of the output path at every corner, and a converter with no state that outlives one output cycle.
      - own row step_ratio on a short step bench
-     - no
+     - yes; step_ratio is met at every corner (0.47, 0.08 and 0.76% at typical, slow and fast, signoff sim on this revision); the duty loop's filter on rhigh and the converter's hysteresis leave no state that outlives an output cycle; rule 2 of the output path is still missed at fast and in six crossings (Crossings)
    * - DC-8
      - Wake at the floor at typical: VBP is kicked to 1.47 V and held near 1.1 V for about 30 ns, so the first edge comes at 43.1 ns.
      - high
@@ -292,7 +292,7 @@ The landed drawn core was run on a fresh clone, and its waveforms were read node
      - high
      - Rule 1 of the output path and the duty loop's range; a search that lands within 1% in every sample.
      - duty_mismatch_min and _max, every sample with a figure
-     - partly; every sample gives a figure, and samples 5 to 8 read 40.6 to 41.8%, under 42% (clean-clone CI run of commit 8c79d67)
+     - no; six samples give a figure, from 37.98 to 59.48%, and four give none; the output edges move by tens of picoseconds for a few millivolts of offset anywhere in the path, and three attempts are recorded in the design notes ("Output edges over mismatch"); signoff/pending
    * - DC-11
      - A PLL bench holding VCTRL through 1 GOhm loses the operating point.
      - high
