@@ -1,6 +1,7 @@
 cinchclock function testbench
 
 .include macro_fixture.spice
+.include ready_after_delay.spice
 
 * KLU runs the operating point and each time point faster than the sparse solver; it found the
 * operating point of every run of this bench in a lab check on the circuit of commit 337b41b,
@@ -21,7 +22,7 @@ save v(clk_out) v(ready) v(vctrl) v(vdd) v(xdut.xcore.p1) v(xdut.xcore.n1)
 
 * release PD with VCTRL at VDD
 stop when time > 2n
-tran 20p 800n
+tran 40p 800n
 let supply = v(vdd)[length(time) - 1]
 let half = supply / 2
 alter vpd dc = 0

@@ -1,6 +1,7 @@
 cinchclock linearity testbench
 
 .include macro_fixture.spice
+.include wake_sequencer.spice
 
 * KLU runs the operating point and each time point faster than the sparse solver; it found the
 * operating point of every run of this bench in a lab check on the circuit of commit 337b41b,
@@ -25,7 +26,7 @@ save v(vctrl) v(vdd) v(window) v(xdut.clk_int)
 * release PD at the bottom of the sweep
 alter vctrl dc = 0.55
 stop when time > 2n
-tran 20p 800n
+tran 40p 800n
 let supply = v(vdd)[length(time) - 1]
 let half = supply / 2
 alter vpd dc = 0

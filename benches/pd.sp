@@ -1,6 +1,7 @@
 cinchclock power-down testbench
 
 .include macro_fixture.spice
+.include wake_sequencer.spice
 
 * KLU runs the operating point and each time point faster than the sparse solver; it found the
 * operating point of every run of this bench in a lab check on the circuit of commit 337b41b,
@@ -30,7 +31,7 @@ save v(clk_out) v(ready) v(pd) v(vdd) v(phase) v(hold) i(vdd) v(xdut.clk_int)
 
 * release PD with VCTRL at VDD
 stop when time > 2n
-tran 20p 800n
+tran 40p 800n
 let supply = v(vdd)[length(time) - 1]
 let half = supply / 2
 let fraction = v(phase)[0]

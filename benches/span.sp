@@ -1,6 +1,7 @@
 cinchclock span testbench
 
 .include macro_fixture.spice
+.include ready_after_delay.spice
 
 .control
 * CLK_OUT is read over at least twelve cycles at each end: from 10 ns after READY at VDD, and
@@ -15,7 +16,7 @@ save v(clk_out) v(ready) v(vctrl) v(vdd)
 
 * release PD with VCTRL at VDD
 stop when time > 2n
-tran 20p 800n
+tran 40p 800n
 let supply = v(vdd)[length(time) - 1]
 let half = supply / 2
 alter vpd dc = 0

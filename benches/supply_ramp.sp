@@ -35,7 +35,7 @@ cclkload clk_load 0 50f
 .control
 save v(clk_out) v(ready) v(pd) v(vdd) v(xdut.clk_int)
 stop when time > 101n
-tran 20p 800n uic
+tran 40p 800n uic
 let supply = v(vdd)[length(time) - 1]
 let half = supply / 2
 delete all

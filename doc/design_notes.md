@@ -416,3 +416,37 @@ A sample's mean is also off: sample 9 reads 38.0 to 45.1% at 0.5 GHz, so the dut
 | 3 | duty loop tail and hysteresis pair at twice their current (6 and 10 uA) | sample 3: 47.04 to 59.34%, sample 9: 38.87 to 47.49%, sample 10: 41.05 to 50.99%, nominal 48.40 to 50.15%; about one point better, still out |
 
 None of the three reaches 42 to 58% in every sample, and none is kept; duty_mismatch_min and duty_mismatch_max stay in the pending list with their figures. The levers left are in the architecture: edges several times faster through the Gm cells and the converter, or a converter whose first stage has gain, so that its offset no longer needs a loop range wider than its hysteresis; each needs the core redrawn. Enlarging the ring's pairs and loads together was tried on the schematic core of the first cut and cut the spread only to 44.5 to 55.1% while lowering the top at slow and 85 C to 1.23 GHz (see "Duty cycle over mismatch set by offsets after the sum").
+
+## Output cycles lost in slow start-up samples
+
+The start-up row at slow (signoff sim startup at slow, 30 samples, this revision, with Newton tried first as in the next note) finds every operating point. 24 samples settle at 1.145 to 1.331 GHz, but samples 1, 7 and 13 read 0.811, 0.864 and 0.790 GHz, two thirds of three times their ring frequency, and samples 8, 23 and 25 give only six clk_int cycles in the window, so the row misses. The output path, redrawn for the fast corner in this revision, had not been run over these samples since the clean-clone CI of commit 4465528, where all 30 settled.
+
+Lab copies of samples 1 and 8 were read node by node (40 ps step limit, which reads the failing samples as the row does):
+- In sample 1 the ring runs at 0.405 GHz and its Gm taps cross 369 to 461 ps apart against 411 ps. a - b has low phases of 318, 391 and 379 ps, and its shortest lobe reaches only -110 mV. The converter's pre-amplifier follows a - b within 3 ps.
+- The converter's single-ended y path (the fold, the y1 stage and y2) shortens each low phase to 183, 312 and 299 ps at y2, and the latch drops the shortest. clk_int follows only that path.
+- In sample 8 the ring is even (taps 379 to 418 ps apart) and a - b's low phases are 353 to 379 ps, yet y2's are 144 to 259 ps. The shortest shrinks from 210 to 144 ps while TAILB settles from 0.589 to 0.576 V.
+- From a - b to y2 a low phase loses 14 to 71 ps in passing samples and in the nominal run, and 103 to 201 ps in the six failing ones, where y's dips stop at 0.43 to 0.50 V instead of 0.29 to 0.35 V. The y path has an offset of its own, and y1's slow rise on 20 uA turns it into lost pulse width.
+- The duty loop does nothing in the window. Its filters start at 0 V in PD and are still rising at 80 ns, and its error pair's tail sits in triode. At the end of its range it would move a - b by 9 mV, about 14 ps of low phase.
+
+| Attempt | Change in i2cmos or duty_loop (lab copies of the samples' runs) | Result |
+|---|---|---|
+| 1 | duty loop tail and hysteresis pair at twice their current | sample 1 still 0.810 GHz |
+| 2 | fold cascodes, their bias diodes and the fold mirrors at twice their width and length | samples 8 and 1 at 0.836 and 0.810 GHz |
+| 3 | pre-amplifier pair at twice its width | samples 8 and 1 at 0.835 and 0.810 GHz |
+| 4 | latch devices at twice their length | sample 1 at 0.810 GHz, samples 8 and 23 six cycles |
+| 5 | y1 and y1b loads at twice their width (40 uA each) | samples 1, 7, 8, 25, 3 and 30 at 1.185 to 1.296 GHz, but sample 23 at 0.844 GHz and clk_int's duty 2.5 points higher at typical and fast |
+| 6 | y1's load alone at twice its width | all six failing samples at 1.185 to 1.296 GHz and samples 3, 5 and 30 unchanged, but clk_int's duty rises by 5 to 10 points at every corner (54.0 to 64.5% at fast), far past the duty loop's range |
+
+None is kept. Attempts 2 to 4 show that more area or gain ahead of y1 does not help, and attempts 5 and 6 trade the lost cycles for a systematic skew. The fix needs a converter whose output is decided by both of its paths, or a y1 stage with matched rising and falling edges, and a duty loop whose filters start near their working level; each changes the topology of i2cmos. mismatch_startup stays in the pending list with these figures.
+
+## Solver threads, step limit and READY in the benches
+
+ngspice evaluates the OSDI device models on two OpenMP threads unless `num_threads` says otherwise, whatever OMP_NUM_THREADS holds, so every run of the earlier CI used two threads. A lab run of slow start-up sample 2 took 114 s of CPU time on two threads and 86.7 s on one, with the same frequency. Both configurations now set `num_threads=1`.
+
+In that run every time point sits on the 20 ps step limit (4012 points in 80 ns), so the limit and not the truncation error sets the step at reltol 1e-3. With a 40 ps limit the run took 56.6 s and read 1.1956 GHz against 1.1973 GHz. The parked operating point takes 10 to 13 s of CPU time (lab runs of slow samples 2, 5 and 17 to 2.5 ns). The start-up, span, function, wake, power-down, linearity and supply-ramp benches now limit the step to 40 ps. At typical their figures are 1.436 to 1.450 GHz and 0.237 to 0.275 GHz for the span, a ratio of 2.999 to 3.001, and last pulses of 99.8 to 100.8% with no runt (signoff sim span, function and pd at typical, this revision).
+
+The duty, step and supply benches keep 20 ps. At 40 ps the duty bench's phase spread at VDD resolved only to 0.44% in its 10 ns window (signoff sim duty at typical, with its ten samples), and with windows of 22 and 26 ns it read 0.87% against 0.33% at 20 ps (signoff sim duty at typical, nominal), because the fixed step grid aliases with the three output phases.
+
+The duty, span and function benches read the running clock after READY, which the co-simulated sequencer raises 272 clk_int cycles after release, about 190 ns at VDD. They now define a stand-in that raises READY 100 ns after release. The wake, power-down, supply, supply-ramp, start-up and step benches keep the sequencer. With the stand-in, lab copies of the duty bench at typical (20 ps) read 48.42 to 50.20% and a phase spread of 0.36%, against 48.25 to 50.13% and 0.33% with the sequencer, and samples 3, 10 and 5 read 47.66 to 59.75%, 40.45 to 50.46% and 44.83 to 50.46%, against 47.57 to 59.48%, 40.47 to 50.44% and 44.87 to 50.46%. The nominal run took 314 s of CPU time against 367 s.
+
+The start-up deck now tries Newton first, as the other macro decks do. With the transient operating point alone (`optran 0 0 0`) it lost samples 2, 6, 10, 12 and 16 of this revision with 'timestep too small', and with Newton first it found all 30 (signoff sim startup at slow, 30 samples). This is again a choice among settings that happen to work (fc8).
