@@ -5,7 +5,6 @@ cinchclock crossing probe: the whole output path after release at VCTRL = VDD
 * nodes and the duty loop's filters over the last 40 ns of a 200 ns run.
 
 .include macro_fixture.spice
-.include wake_sequencer.spice
 
 .control
 * operating point by Newton, falling back to a 1 us transient from the sources; the transient

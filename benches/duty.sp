@@ -1,7 +1,6 @@
 cinchclock duty-cycle testbench
 
 .include macro_fixture.spice
-.include ready_after_delay.spice
 
 * window marker for the script: 3 at VDD, 1 at 1.0 GHz, 2 at 0.5 GHz
 vwindow window 0 dc 0

@@ -1,6 +1,7 @@
 * cinchclock testbench fixture
 
 .include ../spice/cinchclock.spice
+.include wake_sequencer.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies: macro, bench reference and PD driver, CLK_OUT load

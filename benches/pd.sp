@@ -1,7 +1,6 @@
 cinchclock power-down testbench
 
 .include macro_fixture.spice
-.include wake_sequencer.spice
 
 * KLU runs the operating point and each time point faster than the sparse solver; it found the
 * operating point of every run of this bench in a lab check on the circuit of commit 337b41b,

@@ -1,7 +1,6 @@
 cinchclock output phase testbench
 
 .include macro_fixture.spice
-.include wake_sequencer.spice
 
 .control
 * The three phases are read from 80 to 120 ns after release, where the frequency has settled

@@ -1,7 +1,6 @@
 cinchclock span testbench
 
 .include macro_fixture.spice
-.include ready_after_delay.spice
 
 .control
 * CLK_OUT is read over at least twelve cycles at each end: from 10 ns after READY at VDD, and

@@ -1,7 +1,6 @@
 cinchclock start-up testbench
 
 .include macro_fixture.spice
-.include wake_sequencer.spice
 
 .control
 * The settled frequency is read from 60 ns after release to 78 ns, over at least twelve clk_int

@@ -1,7 +1,6 @@
 cinchclock step-ratio testbench
 
 .include macro_fixture.spice
-.include wake_sequencer.spice
 
 * window marker for the script: the number of the event whose window is open, 0 between windows
 vwindow window 0 dc 0

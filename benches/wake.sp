@@ -1,7 +1,6 @@
 cinchclock wake-up testbench
 
 .include macro_fixture.spice
-.include wake_sequencer.spice
 
 * KLU runs the operating point and each time point faster than the sparse solver; it found the
 * operating point of every run of this bench in a lab check on the circuit of commit 337b41b,
@@ -12,8 +11,9 @@ cinchclock wake-up testbench
 .control
 * The first wake runs 200 ns at the floor, so that a settling time up to the 150 ns limit still
 * leaves the ten settled cycles that the script averages; the second runs to 12 ns after READY,
-* which holds the first CLK_OUT pulse and eight clk_int cycles after it. At the 40 ps step limit
-* edge times resolve to a fraction of the step, and the settling times to one output cycle.
+* which holds the first CLK_OUT pulse and eight clk_int cycles after it. Edge times resolve to a
+* few ps, and the settling times to one output cycle. The step stays at 20 ps, because at 40 ps
+* single periods at the fast top scatter by about 2%, the settling tolerance.
 
 * operating point by Newton, falling back to a 1 us transient from the sources
 optran 1 1 1 1n 1u 0
@@ -23,7 +23,7 @@ save v(clk_out) v(ready) v(vdd) v(pd) v(xdut.clk_int) v(xdut.xcore.p1) v(xdut.xc
 * first wake at the bottom of the range
 alter vctrl dc = 0.3
 stop when time > 5n
-tran 40p 800n
+tran 20p 800n
 let supply = v(vdd)[length(time) - 1]
 let half = supply / 2
 alter vpd dc = 0

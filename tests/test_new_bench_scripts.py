@@ -86,13 +86,13 @@ def test_supply_ramp_early_edge_counts(tmp_path, monkeypatch):
 # Duty loop step
 
 def step_files(vdd, kick, final, overshoot):
-    """A 1 GHz clock at 50% whose duty jumps by kick at 150 ns and relaxes to final,
+    """A 1 GHz clock at 50% whose duty jumps by kick at the bench's step and relaxes to final,
     swinging past it by overshoot (a share of the kick) on the way."""
-    time = grid(450 * NS)
-    rises = np.arange(10, 449) * NS
+    time = grid(duty_loop_step.STEP + 300 * NS)
+    rises = np.arange(10, round(duty_loop_step.STEP / NS) + 299) * NS
     duty = np.full(rises.size, 50.0)
-    after = rises >= 150 * NS
-    t = (rises[after] - 150 * NS) / NS
+    after = rises >= duty_loop_step.STEP
+    t = (rises[after] - duty_loop_step.STEP) / NS
     swing = (50 + kick - final) * np.exp(-t / 20) - overshoot * kick * np.exp(-((t - 80) / 15) ** 2)
     duty[after] = final + swing
     edges = pulse_train(rises, duty / 100 * NS)

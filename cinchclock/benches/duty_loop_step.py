@@ -1,4 +1,4 @@
-"""Duty loop step: how clk_int's duty cycle recovers from an offset step at 150 ns.
+"""Duty loop step: how clk_int's duty cycle recovers from an offset step at 900 ns.
 
 The duty of each clk_int cycle is smoothed over 8 cycles. Before the step it is the loop's
 settled duty; just after the step the offset moves it by the open-loop step; the loop then
@@ -12,7 +12,7 @@ from cinchclock.benches.common import main, record, supply
 from cinchclock.clock import clock_figures
 from cinchclock.errors import MeasurementError
 
-STEP = 150e-9
+STEP = 900e-9
 SMOOTH = 8
 
 

@@ -443,10 +443,14 @@ None is kept. Attempts 2 to 4 show that more area or gain ahead of y1 does not h
 
 ngspice evaluates the OSDI device models on two OpenMP threads unless `num_threads` says otherwise, whatever OMP_NUM_THREADS holds, so every run of the earlier CI used two threads. A lab run of slow start-up sample 2 took 114 s of CPU time on two threads and 86.7 s on one, with the same frequency. Both configurations now set `num_threads=1`.
 
-In that run every time point sits on the 20 ps step limit (4012 points in 80 ns), so the limit and not the truncation error sets the step at reltol 1e-3. With a 40 ps limit the run took 56.6 s and read 1.1956 GHz against 1.1973 GHz. The parked operating point takes 10 to 13 s of CPU time (lab runs of slow samples 2, 5 and 17 to 2.5 ns). The start-up, span, function, wake, power-down, linearity and supply-ramp benches now limit the step to 40 ps. At typical their figures are 1.436 to 1.450 GHz and 0.237 to 0.275 GHz for the span, a ratio of 2.999 to 3.001, and last pulses of 99.8 to 100.8% with no runt (signoff sim span, function and pd at typical, this revision).
+In that run every time point sits on the 20 ps step limit (4012 points in 80 ns), so the limit and not the truncation error sets the step at reltol 1e-3. With a 40 ps limit the run took 56.6 s and read 1.1956 GHz against 1.1973 GHz. The parked operating point takes 10 to 13 s of CPU time (lab runs of slow samples 2, 5 and 17 to 2.5 ns). The start-up, span, function, power-down, linearity and supply-ramp benches now limit the step to 40 ps. At typical their figures are 1.436 to 1.450 GHz and 0.237 to 0.275 GHz for the span, a ratio of 2.999 to 3.001, and last pulses of 99.8 to 100.8% with no runt (signoff sim span, function and pd at typical, this revision).
 
-The duty, step and supply benches keep 20 ps. At 40 ps the duty bench's phase spread at VDD resolved only to 0.44% in its 10 ns window (signoff sim duty at typical, with its ten samples), and with windows of 22 and 26 ns it read 0.87% against 0.33% at 20 ps (signoff sim duty at typical, nominal), because the fixed step grid aliases with the three output phases.
+The duty, wake, step and supply benches keep 20 ps. At 40 ps the wake bench read 167.6 ns of settling at fast and VDD (clean-clone CI run of commit fad37bd) against 39.3 ns at 20 ps (signoff sim wake at fast), because single periods at 1.77 GHz scatter by about the 2% tolerance. At 40 ps the duty bench's phase spread at VDD resolved only to 0.44% in its 10 ns window (signoff sim duty at typical, with its ten samples), and with windows of 22 and 26 ns it read 0.87% against 0.33% at 20 ps (signoff sim duty at typical, nominal), because the fixed step grid aliases with the three output phases.
 
-The duty, span and function benches read the running clock after READY, which the co-simulated sequencer raises 272 clk_int cycles after release, about 190 ns at VDD. They now define a stand-in that raises READY 100 ns after release. The wake, power-down, supply, supply-ramp, start-up and step benches keep the sequencer. With the stand-in, lab copies of the duty bench at typical (20 ps) read 48.42 to 50.20% and a phase spread of 0.36%, against 48.25 to 50.13% and 0.33% with the sequencer, and samples 3, 10 and 5 read 47.66 to 59.75%, 40.45 to 50.46% and 44.83 to 50.46%, against 47.57 to 59.48%, 40.47 to 50.44% and 44.87 to 50.46%. The nominal run took 314 s of CPU time against 367 s.
+A stand-in for the sequencer that raised READY 100 ns after release, instead of after the count of 272 clk_int cycles (about 190 ns at VDD), was tried in the duty, span and function benches and taken out again. In lab copies of the duty bench at typical (20 ps) it read 48.42 to 50.20% and a phase spread of 0.36% nominal, against 48.25 to 50.13% and 0.33% with the sequencer, and samples 3, 10 and 5 within 0.3 point of their earlier figures, in 314 s of CPU time against 367 s. In the clean-clone CI run of commit fad37bd, though, the fast search needed all five steps and ended 0.95% off 1.0 GHz, its readings falling from 1.007 to 0.984 GHz between the first two, every typical sample needed three steps, and sample 1, which gives no figure with the sequencer, read 31.1 to 51.4%. The stand-in saved little and changed what the windows saw, so the benches keep the co-simulated sequencer.
 
 The start-up deck now tries Newton first, as the other macro decks do. With the transient operating point alone (`optran 0 0 0`) it lost samples 2, 6, 10, 12 and 16 of this revision with 'timestep too small', and with Newton first it found all 30 (signoff sim startup at slow, 30 samples). This is again a choice among settings that happen to work (fc8).
+
+## Duty loop step bench after the loop's redesign
+
+The duty loop of this revision has 200 kOhm filters and a 3 uA range (about 9 mV at a - b), but its step bench still applied a 12 mV step 150 ns after the start. In the clean-clone CI run of commit fad37bd the filters had not settled by then: lp - ln fell from 1.19 to 0.28 V over the first 150 ns while clk_int's duty sat at 45.4%, and after the step the duty drifted from 50.6 to 52.3% as the loop came into its range. The script read that drift as 30.18% of overshoot, over the 20% of the row. The bench now steps 1 uA (3 mV, a third of the range) at 900 ns and runs 1.5 us with a 10 ps step limit. It reads 49.80% before the step, a kick of 1.25 points, 50.43% at the end, no overshoot, 100.6 ns to settle and a loop gain of 1.02 (signoff sim duty_loop_step at typical). The loop's filters start far from their working level after every release, which also leaves the loop idle for the first 100 ns or so of a wake (see "Output cycles lost in slow start-up samples").
