@@ -238,19 +238,19 @@ The landed drawn core was run on a fresh clone, and its waveforms were read node
      - high
      - The three active paths and the dummies drawn as one repeated tile.
      - own row phase_spread; wake rows at fast
-     - yes; every Gm cell is drawn as one tile, each Gm tail node carries 6.6 fF of wiring (design notes, "Gm cells drawn as one tile"); the row phase_spread reads 0.33, 0.81 and 1.38% at typical, slow and fast, and the wake rows give figures at fast (clean-clone CI run recorded in the README)
+     - yes; every Gm cell is drawn as one tile, each Gm tail node carries 6.6 fF of wiring (design notes, "Gm cells drawn as one tile"); the row phase_spread reads 0.33, 0.81 and 1.38% at typical, slow and fast, and the wake rows give 7.90 and 8.71 ns to the first edge and 40.0 and 39.3 ns to settle at fast (clean-clone CI run of commit c496064)
    * - DC-2
      - The duty search at fast lands 2% off 1.0 GHz, so the duty rows give no figure there.
      - high
      - A search that lands within 1% at every corner; a miss still fails the run.
      - duty rows at fast and over the ten samples
-     - partly; the searches read the ring tap and land within 1% at every corner, and the duty rows are met at fast; four of the ten typical samples give no figure, because their CLK_OUT window at VDD, read before the searches, holds fewer than nine full-swing cycles (DC-10; signoff/pending)
+     - partly; the searches read the ring tap and land within 1% at every corner, and the duty rows are met at fast; four of the ten typical samples give no figure, because their CLK_OUT window at VDD, read before the searches, holds fewer than nine full-swing cycles (DC-10; clean-clone CI run of commit c496064; signoff/pending)
    * - DC-3
      - CI took 89 minutes on 8 cores and 656 CPU-minutes.
      - high
      - Benches that search while the sequencer counts, windows sized for the figure, only the nodes that a script reads, reltol 1e-3 and a shorter operating-point transient; no row, corner or sample dropped.
      - the README's CI table from a clean-clone run; ci_time
-     - the README's CI table comes from the clean-clone run of commit 8c79d67: 35.6 minutes and 262 CPU-minutes, over the 30-minute and 150 CPU-minute aims, so ci_time stays in signoff/pending
+     - the README's CI table comes from the clean-clone run of commit c496064: 36.1 minutes and 255 CPU-minutes with one thread per ngspice run, over the 30-minute and 150 CPU-minute aims, so ci_time stays in signoff/pending
    * - DC-4
      - With the ring stopped, the converter and the duty loop make a clock of their own.
      - high
@@ -274,25 +274,25 @@ The landed drawn core was run on a fresh clone, and its waveforms were read node
      - high
      - Rule 2 of the output path at every corner, and a converter with no state that outlives one output cycle.
      - own row step_ratio on a short step bench
-     - yes; step_ratio is met at every corner (0.47, 0.08 and 0.76% at typical, slow and fast, signoff sim on this revision); the duty loop's filter on rhigh and the converter's hysteresis leave no state that outlives an output cycle; rule 2 of the output path is still missed at fast and in six crossings (Crossings)
+     - yes; step_ratio is met at every corner (0.47, 0.08 and 0.76% at typical, slow and fast, clean-clone CI run of commit c496064); the duty loop's filter on rhigh and the converter's hysteresis leave no state that outlives an output cycle; rule 2 of the output path is still missed at fast and in six crossings (Crossings)
    * - DC-8
      - Wake at the floor at typical: VBP is kicked to 1.47 V and held near 1.1 V for about 30 ns, so the first edge comes at 43.1 ns.
      - high
      - The replica node and its follower's source are parked at VSS, so the loop pulls VBP down from release; the follower's source had sat at 3.43 V in PD (design notes).
      - wake_edge and wake_settle at every corner, both VCTRL ends
-     - yes; 9.14 and 9.40 ns to the first edge at typical, 11.27 and 11.13 ns at slow; fast has no figure (DC-1) (clean-clone CI run of commit 8c79d67)
+     - yes; 9.42 and 9.86 ns to the first edge at typical, 11.63 and 11.34 ns at slow, 7.90 and 8.71 ns at fast (clean-clone CI run of commit c496064)
    * - DC-9
      - The jitter bench lost its operating point at typical and slow, so the stretch row had no figure there.
      - medium
      - The bench's reference as the macro benches'; the search starts at VDD and limits its steps.
      - jitter at every corner
-     - yes; 2.88, 2.27 and 4.37 ps at typical, slow and fast (clean-clone CI run of commit 8c79d67)
+     - yes; 3.16, 2.50 and 3.61 ps at typical, slow and fast (clean-clone CI run of commit c496064)
    * - DC-10
      - Duty over the ten typical samples: sample 5 at 40.2%, three samples with no figure.
      - high
      - Rule 1 of the output path and the duty loop's range; a search that lands within 1% in every sample.
      - duty_mismatch_min and _max, every sample with a figure
-     - no; six samples give a figure, from 37.98 to 59.48%, and four give none; the output edges move by tens of picoseconds for a few millivolts of offset anywhere in the path, and three attempts are recorded in the design notes ("Output edges over mismatch"); signoff/pending
+     - no; six samples give a figure, from 38.00 to 59.51%, and four give none (clean-clone CI run of commit c496064); the output edges move by tens of picoseconds for a few millivolts of offset anywhere in the path, and three attempts are recorded in the design notes ("Output edges over mismatch"); the same offsets make the converter lose one output pulse in three in six of the 30 slow start-up samples, with seven attempts recorded ("Output cycles lost in slow start-up samples"); signoff/pending
    * - DC-11
      - A PLL bench holding VCTRL through 1 GOhm loses the operating point.
      - high

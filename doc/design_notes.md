@@ -428,7 +428,7 @@ Lab copies of samples 1 and 8 were read node by node (40 ps step limit, which re
 - From a - b to y2 a low phase loses 14 to 71 ps in passing samples and in the nominal run, and 103 to 201 ps in the six failing ones, where y's dips stop at 0.43 to 0.50 V instead of 0.29 to 0.35 V. The y path has an offset of its own, and y1's slow rise on 20 uA turns it into lost pulse width.
 - The duty loop does nothing in the window. Its filters start at 0 V in PD and are still rising at 80 ns, and its error pair's tail sits in triode. At the end of its range it would move a - b by 9 mV, about 14 ps of low phase.
 
-| Attempt | Change in i2cmos or duty_loop (lab copies of the samples' runs) | Result |
+| Attempt | Change in i2cmos or duty_loop (lab copies of the samples' runs, 40 ps step) | Result |
 |---|---|---|
 | 1 | duty loop tail and hysteresis pair at twice their current | sample 1 still 0.810 GHz |
 | 2 | fold cascodes, their bias diodes and the fold mirrors at twice their width and length | samples 8 and 1 at 0.836 and 0.810 GHz |
@@ -436,8 +436,9 @@ Lab copies of samples 1 and 8 were read node by node (40 ps step limit, which re
 | 4 | latch devices at twice their length | sample 1 at 0.810 GHz, samples 8 and 23 six cycles |
 | 5 | y1 and y1b loads at twice their width (40 uA each) | samples 1, 7, 8, 25, 3 and 30 at 1.185 to 1.296 GHz, but sample 23 at 0.844 GHz and clk_int's duty 2.5 points higher at typical and fast |
 | 6 | y1's load alone at twice its width | all six failing samples at 1.185 to 1.296 GHz and samples 3, 5 and 30 unchanged, but clk_int's duty rises by 5 to 10 points at every corner (54.0 to 64.5% at fast), far past the duty loop's range |
+| 7 | the duty loop's two sense gates that drive the filters made NAND gates on PARKB (series NMOS at 1u), so both filters start at VDD and the error pair conducts from release | samples 1, 7, 8, 13 and 23 at 0.811, 0.864, 0.836, 0.790 and 0.845 GHz, sample 25 nine cycles, samples 3 and 30 unchanged |
 
-None is kept. Attempts 2 to 4 show that more area or gain ahead of y1 does not help, and attempts 5 and 6 trade the lost cycles for a systematic skew. The fix needs a converter whose output is decided by both of its paths, or a y1 stage with matched rising and falling edges, and a duty loop whose filters start near their working level; each changes the topology of i2cmos. mismatch_startup stays in the pending list with these figures.
+None is kept. Attempts 2 to 4 show that more area or gain ahead of y1 does not help, attempts 5 and 6 trade the lost cycles for a systematic skew, and attempt 7 lets the loop act from release without bringing the cycles back. The fix needs a converter whose output is decided by both of its paths, or a y1 stage with matched rising and falling edges, and either changes the topology of i2cmos. mismatch_startup stays in the pending list with these figures.
 
 ## Solver threads, step limit and READY in the benches
 
@@ -448,6 +449,8 @@ In that run every time point sits on the 20 ps step limit (4012 points in 80 ns)
 The duty, wake, step and supply benches keep 20 ps. At 40 ps the wake bench read 167.6 ns of settling at fast and VDD (clean-clone CI run of commit fad37bd) against 39.3 ns at 20 ps (signoff sim wake at fast), because single periods at 1.77 GHz scatter by about the 2% tolerance. At 40 ps the duty bench's phase spread at VDD resolved only to 0.44% in its 10 ns window (signoff sim duty at typical, with its ten samples), and with windows of 22 and 26 ns it read 0.87% against 0.33% at 20 ps (signoff sim duty at typical, nominal), because the fixed step grid aliases with the three output phases.
 
 A stand-in for the sequencer that raised READY 100 ns after release, instead of after the count of 272 clk_int cycles (about 190 ns at VDD), was tried in the duty, span and function benches and taken out again. In lab copies of the duty bench at typical (20 ps) it read 48.42 to 50.20% and a phase spread of 0.36% nominal, against 48.25 to 50.13% and 0.33% with the sequencer, and samples 3, 10 and 5 within 0.3 point of their earlier figures, in 314 s of CPU time against 367 s. In the clean-clone CI run of commit fad37bd, though, the fast search needed all five steps and ended 0.95% off 1.0 GHz, its readings falling from 1.007 to 0.984 GHz between the first two, every typical sample needed three steps, and sample 1, which gives no figure with the sequencer, read 31.1 to 51.4%. The stand-in saved little and changed what the windows saw, so the benches keep the co-simulated sequencer.
+
+With one thread per run and the 40 ps step in six benches (attempt 4 on the time of CI, kept), and the stand-in taken out again (attempt 5), the clean-clone CI run of commit c496064 took 36.1 minutes on 8 cores and 255 CPU-minutes, against 41.0 minutes and 291 CPU-minutes at commit 4465528. The aims of 30 minutes and 150 CPU-minutes are still missed. The duty bench alone takes 83 CPU-minutes, and about half of each of its runs waits for READY at a 20 ps step.
 
 The start-up deck now tries Newton first, as the other macro decks do. With the transient operating point alone (`optran 0 0 0`) it lost samples 2, 6, 10, 12 and 16 of this revision with 'timestep too small', and with Newton first it found all 30 (signoff sim startup at slow, 30 samples). This is again a choice among settings that happen to work (fc8).
 
