@@ -53,7 +53,6 @@ def measure() -> dict:
     for name, marker in MARKERS.items():
         start, stop = window(time, table["v(window)"], marker)
         clocks[name] = clock_figures(time, table["v(clk_out)"], vdd, start + 1e-9, stop, minimum_cycles=CYCLES, multiple=3)
-        figures[f"f_{name}_ghz"] = clocks[name].frequency * 1e-9
         say(f"duty: {name} window {start * 1e9:.1f} to {stop * 1e9:.1f} ns, {clocks[name].cycles} cycles")
 
         # Show the combiner step at the summing diode
@@ -74,6 +73,7 @@ def measure() -> dict:
     figures["duty_max_pct"] = float(max(duties))
 
     # Compare the three output phases at VDD and at 1.0 GHz
+    figures["f_vdd_ghz"] = clocks["vdd"].frequency * 1e-9
     figures["phase_spread_vdd_pct"] = spread_percent(clocks["vdd"].periods, "VDD")
     figures["phase_spread_1ghz_pct"] = spread_percent(clocks["1ghz"].periods, "1ghz")
     figures["phase_spread_pct"] = max(figures["phase_spread_vdd_pct"], figures["phase_spread_1ghz_pct"])
