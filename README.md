@@ -205,7 +205,7 @@ make datasheet
 
 `.ci/run` installs the Python packages (numpy, scipy, pytest and matplotlib), builds the netlists, the sequencer library, the drawn core and its picture, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints the pending list.
 
-The clean-clone run of commit c496064 with an empty HOME took 36.1 minutes on 8 cores and 255 CPU-minutes of user time, and exited 0: SIGNOFF OPEN for the macro (29 of 33 spec items met, every other one in `signoff/pending`, and its three planted faults caught) and SIGNOFF PASS for the core (DRC, LVS, its row and both of its planted faults). That is over the aims of 30 minutes and 150 CPU-minutes (ci_time in `signoff/pending`). Each ngspice run uses one thread (`num_threads=1` in the configurations; ngspice's default is two, which the earlier runs used). A bench's CPU-minutes below are the sum of its runs' times from the deck's writing to the last file of the run, with up to eight runs sharing the eight cores; a run alone on the machine took 4 and 21% less in lab runs of a duty and a start-up deck.
+The clean-clone run of commit c496064 with an empty HOME took 36.1 minutes on 8 cores and 255 CPU-minutes of user time, and exited 0: SIGNOFF OPEN for the macro (29 of 33 spec items met, every other one in `signoff/pending`, and its three planted faults caught) and SIGNOFF PASS for the core (DRC, LVS, its row and both of its planted faults). The clean-clone run of commit fb85332, which changes only the documents and how the duty script stores its VDD frequency, gave the same table of figures in 31.5 minutes and 224 CPU-minutes, and exited 0 the same way. Both are over the aims of 30 minutes and 150 CPU-minutes (ci_time in `signoff/pending`); at 224 to 255 CPU-minutes a 2-core machine would need close to two hours. Each ngspice run uses one thread (`num_threads=1` in the configurations; ngspice's default is two, which the earlier runs used). A bench's CPU-minutes below are the sum of its runs' times from the deck's writing to the last file of the run, with up to eight runs sharing the eight cores; a run alone on the machine took 4 and 21% less in lab runs of a duty and a start-up deck.
 
 | Bench | Runs | Simulated per run, step limit | CPU-minutes, c496064 | CPU-minutes, 4465528 |
 |---|---|---|---|---|
