@@ -26,6 +26,6 @@ xpdbuf pd pd_source bench 0 sg13g2_buf_1
 
 xdut vdd 0 vctrl iref pd clk_out ready cinchclock
 
-* CLK_OUT load: the buffer, on its own supply, and its wire
+* CLK_OUT load: 50 fF of wire on the pin's net and the buffer, on its own supply
+cclkwire clk_out 0 50f
 xclkload clk_load clk_out load 0 sg13g2_buf_8
-cclkload clk_load 0 50f

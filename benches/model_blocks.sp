@@ -49,14 +49,16 @@ xa sum dump ref a b ring_tailb ring_parkb vdd 0 current_amp
 ca a 0 3f
 cb b 0 3f
 
-* clock gate and CLK_OUT load, fed by a clean clock from a kit inverter
+* clock gate, CLK_OUT driver and load, fed by a clean clock from a kit inverter
 * The clock stays low until its own run, so the ring runs take long steps.
 vclk clk_source 0 pulse(0 {vdd} 1 50p 50p 0.45n 1n)
 xclkinv clk_int clk_source vdd 0 sg13g2_inv_2
 vgate gate 0 dc {vdd}
-xgate clk_out clk_int gate vdd 0 sg13g2_lgcp_1
+xgate gclk clk_int gate vdd 0 sg13g2_lgcp_1
+xdrv1 gclk_n gclk vdd 0 sg13g2_inv_1
+xdrv2 clk_out gclk_n vdd 0 sg13g2_inv_8
+cwire clk_out 0 50f
 xload clk_load clk_out vdd 0 sg13g2_buf_8
-cload clk_load 0 50f
 
 .control
 set num_threads=1
@@ -164,9 +166,9 @@ end
 alter @vrpark[pwl] = [ 0 $&supply 1 $&supply ]
 alter @vrparkb[pwl] = [ 0 0 1 0 ]
 alter @vclk[pulse] = [ 0 $&supply 0.5n 50p 50p 0.45n 1n ]
-save v(clk_int) v(clk_load)
+save v(clk_int) v(clk_out)
 tran 5p 6n
-wrdata gate v(clk_int) v(clk_load)
+wrdata gate v(clk_int) v(clk_out)
 .endc
 
 .end

@@ -29,8 +29,8 @@ vpd pd_source 0 pwl(0 0 40n {vdd} 100n {vdd} 100.1n 0)
 xpdbuf pd pd_source bench 0 sg13g2_buf_1
 
 xdut vdd 0 vctrl iref pd clk_out ready cinchclock
+cclkwire clk_out 0 50f
 xclkload clk_load clk_out load 0 sg13g2_buf_8
-cclkload clk_load 0 50f
 
 .control
 save v(clk_out) v(ready) v(pd) v(vdd) v(xdut.clk_int)

@@ -299,3 +299,9 @@ The landed drawn core was run on a fresh clone, and its waveforms were read node
      - As DC-6.
      - the operating-point row with VCTRL through 1 GOhm
      - no
+   * - DC-12
+     - CLK_OUT driven by the clock gate alone into 50 fF of wire and a buf_8: 33% duty at slow and 1.0 GHz.
+     - high
+     - An inv_1 and an inv_8 after the gate, with matched fanouts.
+     - duty rows at every corner on the datasheet's load
+     - yes

@@ -55,6 +55,14 @@ xret1 ready_sync ready_sync_n clk_int ready_seq parkb vdd vss sg13g2_dfrbp_1
 xret2 gate gate_n clk_int ready_sync parkb vdd vss sg13g2_dfrbp_1
 
 * clock gate
-xgate clk_out clk_int gate vdd vss sg13g2_lgcp_1
+xgate gclk clk_int gate vdd vss sg13g2_lgcp_1
+
+* CLK_OUT driver
+* The gate drives only an inv_1, whose fanout into the inv_8 matches the inv_8's fanout into
+* the pin's load, so each stage's slow rise is offset by the next stage's fast fall.
+xdrv1 gclk_n gclk vdd vss sg13g2_inv_1
+xdrv2 clk_out gclk_n vdd vss sg13g2_inv_8
+xwgclk gclk vss cparasitic c=2f
+xwgclkn gclk_n vss cparasitic c=2f
 
 .ends cinchclock

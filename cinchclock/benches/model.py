@@ -190,12 +190,12 @@ def ring_point(folder: Path, name: str, vctrl: float, vdd: float) -> dict:
 
 
 def gate_skew(folder: Path, vdd: float) -> float:
-    """Duty change through the clock gate and buffer at 1.0 GHz, in percent."""
-    table = read_wrdata(folder / "gate", required=["v(clk_int)", "v(clk_load)"])
+    """Duty change from clk_int to CLK_OUT through the clock gate and driver at 1.0 GHz, in percent."""
+    table = read_wrdata(folder / "gate", required=["v(clk_int)", "v(clk_out)"])
     time = table.scale
     start, stop = 1.9e-9, time[-1]
     before = clock_figures(time, table["v(clk_int)"], vdd, start, stop, minimum_cycles=3)
-    after = clock_figures(time, table["v(clk_load)"], vdd, start, stop, minimum_cycles=3)
+    after = clock_figures(time, table["v(clk_out)"], vdd, start, stop, minimum_cycles=3)
     return 100.0 * (np.mean(after.duty_cycles) - np.mean(before.duty_cycles))
 
 

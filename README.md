@@ -21,7 +21,7 @@ The leaf cells are xschem schematics under `xschem/`. The ring core is drawn in 
                                          └──── duty_loop ◄─────────┘
  clk_int ──► sg13g2_dfrbp_1 x3 (divide by 8) ──► clk_div8 ──► wake_sequencer ──► sg13g2_buf_2 ──► READY
  READY ──► sg13g2_dfrbp_1 x2 on rising edges of clk_int ──► GATE
- clk_int ──► sg13g2_lgcp_1 (GATE) ──► CLK_OUT
+ clk_int ──► sg13g2_lgcp_1 (GATE) ──► sg13g2_inv_1 ──► sg13g2_inv_8 ──► CLK_OUT
  PD ──► park_delay ──► PARK (delayed on the rising edge only), start-up BOOST
 ```
 
@@ -45,7 +45,7 @@ The leaf cells are xschem schematics under `xschem/`. The ring core is drawn in 
 | VCTRL | analog in | 0 V to VDD |
 | IREF | analog in | 20 uA sunk into the macro from the bench reference, present whenever VDD is |
 | PD | digital in | high parks the macro, and must be high while VDD and IREF ramp up |
-| CLK_OUT | digital out | gated clock, low until READY and low in power-down |
+| CLK_OUT | digital out | gated clock, low until READY and low in power-down; driven by an sg13g2_inv_8 into one sg13g2_buf_8 and 50 fF of wire |
 | READY | digital out | high once the sequencer has counted 32 edges of clk_div8 after its reset synchroniser, 268 clk_int cycles after a release from the park |
 
 PD clears READY at once. READY's fall reaches GATE on rising edges of clk_int, so the last CLK_OUT pulse is whole, and only then does the delayed park stop the ring, about 20 ns after PD rises at typical.
@@ -61,7 +61,7 @@ The wake sequencer (`rtl/wake_sequencer.sv`) keeps CLK_OUT low after PD falls un
 
 READY is count[5], so it comes from a flop and cannot glitch. After PD falls, sync shifts in ones on the next two rising edges of clk_div8 and releases the counter, and READY rises on the 34th rising edge of clk_div8, the 268th rising edge of clk_int after a park. When PD was high for less than the park delay, the divider keeps its phase and READY rises 265 to 272 clk_int edges after PD falls. PD high clears READY at once, and the next release counts from zero.
 
-READY is retimed into GATE by two sg13g2_dfrbp_1 on rising edges of clk_int, which only the delayed park resets. The clock gate sg13g2_lgcp_1 latches GATE while clk_int is low, so GATE changes while the latch is opaque and CLK_OUT starts and stops with a whole pulse. After a park GATE rises on the 270th rising edge of clk_int and the first CLK_OUT pulse begins on the 271st. When PD rises, GATE falls on the second rising edge of clk_int, and only then does the delayed park stop the ring and reset the divider and the retiming flops.
+READY is retimed into GATE by two sg13g2_dfrbp_1 on rising edges of clk_int, which only the delayed park resets. The clock gate sg13g2_lgcp_1 latches GATE while clk_int is low, so GATE changes while the latch is opaque and CLK_OUT starts and stops with a whole pulse. The gate drives an sg13g2_inv_1 and that an sg13g2_inv_8 at matched fanouts, so the rising and falling delays to the pin stay close and CLK_OUT keeps clk_int's duty cycle into its load. After a park GATE rises on the 270th rising edge of clk_int and the first CLK_OUT pulse begins on the 271st. When PD rises, GATE falls on the second rising edge of clk_int, and only then does the delayed park stop the ring and reset the divider and the retiming flops.
 
 ```
                    1     2     3        33    34    35

@@ -10,7 +10,7 @@ cinchclock is a voltage-controlled clock source for a microcontroller's clock PL
 | VCTRL | analog in | 0 V to VDD, high impedance (the gates of the two control devices) |
 | IREF | analog in | 20 uA sunk into the macro from your reference, present whenever VDD is |
 | PD | digital in | high parks the macro |
-| CLK_OUT | digital out | gated clock, low until READY and low in power-down |
+| CLK_OUT | digital out | gated clock, low until READY and low in power-down, driven by an sg13g2_inv_8 |
 | READY | digital out | high once the sequencer has counted 32 edges of the divided clock |
 
 ## Operating conditions

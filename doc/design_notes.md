@@ -457,3 +457,25 @@ The start-up deck now tries Newton first, as the other macro decks do. With the 
 ## Duty loop step bench after the loop's redesign
 
 The duty loop of this revision has 200 kOhm filters and a 3 uA range (about 9 mV at a - b), but its step bench still applied a 12 mV step 150 ns after the start. In the clean-clone CI run of commit fad37bd the filters had not settled by then: lp - ln fell from 1.19 to 0.28 V over the first 150 ns while clk_int's duty sat at 45.4%, and after the step the duty drifted from 50.6 to 52.3% as the loop came into its range. The script read that drift as 30.18% of overshoot, over the 20% of the row. The bench now steps 1 uA (3 mV, a third of the range) at 900 ns and runs 1.5 us with a 10 ps step limit. It reads 49.80% before the step, a kick of 1.25 points, 50.43% at the end, no overshoot, 100.6 ns to settle and a loop gain of 1.02 (signoff sim duty_loop_step at typical). The loop's filters start far from their working level after every release, which also leaves the loop idle for the first 100 ns or so of a wake (see "Output cycles lost in slow start-up samples").
+
+## CLK_OUT too weak for its load at slow
+
+The clock gate sg13g2_lgcp_1 drove the CLK_OUT pin directly, through its own output stage of a 1.12 um PMOS and a 0.74 um NMOS. The testbench fixture had put the 50 fF of wire on the load buffer's output, so the pin saw only the buffer's input and the duty bench passed. With the wire on the CLK_OUT net, as the datasheet gives the load, the duty bench at slow gives no figure: CLK_OUT no longer reaches 90% of VDD at 1.25 GHz, and its window at VDD holds no full-swing cycle (signoff sim duty at slow, nominal, with the fixture's load moved and the old top level). The rise through the gate's weak PMOS into 60 fF is much slower than the fall, so the duty cycle at mid level falls well under clk_int's.
+
+A lab deck outside the project drove the gate from a 1 GHz kit-inverter clock, with clk_int carrying its three flops and 10 fF of wire, and CLK_OUT loaded by 50 fF and an sg13g2_buf_8 on its own supply. It gives the change of duty cycle from clk_int to CLK_OUT at mid level, in points, for each driver placed after the gate:
+
+| Driver after the gate | slow (ss, 1.08 V, -40 C) | typical | fast (ff, 1.32 V, 85 C) | ff, 1.32 V, -40 C |
+|---|---|---|---|---|
+| none | -14.02 (high level 0.86 V) | -5.80 | -2.65 | not run |
+| sg13g2_buf_4 | -5.42 | -3.30 | -2.49 | not run |
+| sg13g2_buf_8 | -3.31 | -1.88 | -1.31 | not run |
+| inv_2, inv_8 | -2.30 | -1.21 | -1.01 | not run |
+| inv_2, inv_4 | -3.46 | -2.04 | -1.35 | -1.33 |
+| inv_1, inv_4 | -1.88 | -0.97 | -0.89 | -0.76 |
+| inv_1, inv_8 | -0.16 | +0.25 | -0.36 | -0.09 |
+| inv_2, inv_16 | -0.97 | -0.24 | -0.57 | -0.36 |
+| inv_1, inv_16 | +3.87 | +2.20 | +0.54 | +0.96 |
+
+A buffer leaves the gate's own skew in place, because its first stage is light and its second heavily loaded. With an inv_1 behind the gate, the gate's output stage sees a small load, and the inv_1 drives the inv_8 at about the fanout at which the inv_8 drives the pin, so the slow rise of each stage is offset by the fast fall of the next. The top level now drives CLK_OUT through an inv_1 and an inv_8. In the same deck it moves the duty cycle by -0.62 to +1.11 points over ss at 85 C, ff at 1.08 V and 85 C, ss at 1.32 V and -40 C and the sf and fs corners at typical, at 1.0 GHz, and by at most 0.54 point at 0.5 GHz.
+
+On the macro with the datasheet's load, `signoff sim duty` (nominal, this revision) reads 50.04 to 51.00% at typical, 48.66 to 51.01% at slow, 49.57 to 50.14% at fast and 49.38 to 50.66% at slow and 85 C, with a phase spread of 0.32, 0.83, 1.33 and 0.11%. The inv_8 adds about 40 nA of leakage at fast, so the power-down current there reads 4.870 uA against 4.827 uA (signoff sim pd at fast), and charging the wire from VDD raises the current at 1.0 GHz to 2.742 mA from 2.625 mA (signoff sim supply at typical). The case at slow and 85 C runs outside CI, because CI is already over its time budget; `signoff sim signoff/cinchclock.toml duty --corner slow --at temp=85` repeats it.
