@@ -292,7 +292,7 @@ The landed drawn core was run on a fresh clone, and its waveforms were read node
      - high
      - Rule 1 of the output path and the duty loop's range; a search that lands within 1% in every sample.
      - duty_mismatch_min and _max, every sample with a figure
-     - no; six samples give a figure, from 38.00 to 59.51%, and four give none (clean-clone CI run of commit c496064); the output edges move by tens of picoseconds for a few millivolts of offset anywhere in the path, and three attempts are recorded in the design notes ("Output edges over mismatch"); the same offsets make the converter lose one output pulse in three in six of the 30 slow start-up samples, with seven attempts recorded ("Output cycles lost in slow start-up samples"); signoff/pending
+     - no; six samples give a figure, from 39.10 to 61.34%, and four give none (clean-clone CI run of commit 2eac914); the output edges move by tens of picoseconds for a few millivolts of offset anywhere in the path, and three attempts are recorded in the design notes ("Output edges over mismatch"); the same offsets make the converter lose one output pulse in three in six of the 30 slow start-up samples, with seven attempts recorded ("Output cycles lost in slow start-up samples"); signoff/pending
    * - DC-11
      - A PLL bench holding VCTRL through 1 GOhm loses the operating point.
      - high

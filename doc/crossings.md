@@ -25,3 +25,7 @@ Runs of the revision with the Gm cells drawn as one tile, the Gm first stage wit
 | typical with bcs passives | 1.500 GHz | 51.3% | 291 mV | 178 mV | 246 mV | 0.26 V |
 
 Every case clocks at VCTRL = VDD, and the top of the range spreads over 1.77 to 1.12 GHz, 1.58 to 1. The decision signal meets rule 2 at typical, slow and typical with wcs passives, and misses it in the other six cases, most at fast (92 mV peak at 1.77 GHz) and at fast, 1.08 V and 85 C (83 mV peak); the first drawn core gave 98 to 186 mV peak to peak in the four transistor crossings. At slow and 85 C VBP still sits at 0.14 V and the swing at 325 mV, above its reference, so the replica loop regulates near its floor there. The probe's transient-only operating point failed at fast, 1.08 V and -40 C ('timestep too small'), so the deck now tries Newton first, as the macro benches do.
+
+## Duty cycle at slow and 85 C
+
+The duty rows run at the three corners in CI. The slow corner at 85 C was run once more with the duty bench, on the extracted core, with CLK_OUT into one sg13g2_buf_8 and 50 fF of wire on the pin's net (`signoff sim signoff/cinchclock.toml duty --corner slow --at temp=85`, commit 2eac914). It reads 49.38 to 50.66% at 1.0 and 0.5 GHz, with its windows at 1.0031 and 0.5006 GHz and a phase spread of 0.11%. The driver that makes this hold is described in the design notes ("CLK_OUT too weak for its load at slow").

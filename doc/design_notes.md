@@ -476,6 +476,6 @@ A lab deck outside the project drove the gate from a 1 GHz kit-inverter clock, w
 | inv_2, inv_16 | -0.97 | -0.24 | -0.57 | -0.36 |
 | inv_1, inv_16 | +3.87 | +2.20 | +0.54 | +0.96 |
 
-A buffer leaves the gate's own skew in place, because its first stage is light and its second heavily loaded. With an inv_1 behind the gate, the gate's output stage sees a small load, and the inv_1 drives the inv_8 at about the fanout at which the inv_8 drives the pin, so the slow rise of each stage is offset by the fast fall of the next. The top level now drives CLK_OUT through an inv_1 and an inv_8. In the same deck it moves the duty cycle by -0.62 to +1.11 points over ss at 85 C, ff at 1.08 V and 85 C, ss at 1.32 V and -40 C and the sf and fs corners at typical, at 1.0 GHz, and by at most 0.54 point at 0.5 GHz.
+A buffer leaves the gate's own skew in place, because its first stage is light and its second heavily loaded. With an inv_1 behind the gate, the gate's output stage sees a small load, and the inv_1 drives the inv_8 at about the fanout at which the inv_8 drives the pin, so the slow rise of each stage is offset by the fast fall of the next. The top level now drives CLK_OUT through an inv_1 and an inv_8. In the same deck it moves the duty cycle by -0.86 to +1.11 points over ss at 85 C, ff at 1.08 V and 85 C, ss at 1.32 V and -40 C and the sf and fs corners at typical, at 1.0 GHz, and by at most 0.54 point at 0.5 GHz.
 
-On the macro with the datasheet's load, `signoff sim duty` (nominal, this revision) reads 50.04 to 51.00% at typical, 48.66 to 51.01% at slow, 49.57 to 50.14% at fast and 49.38 to 50.66% at slow and 85 C, with a phase spread of 0.32, 0.83, 1.33 and 0.11%. The inv_8 adds about 40 nA of leakage at fast, so the power-down current there reads 4.870 uA against 4.827 uA (signoff sim pd at fast), and charging the wire from VDD raises the current at 1.0 GHz to 2.742 mA from 2.625 mA (signoff sim supply at typical). The case at slow and 85 C runs outside CI, because CI is already over its time budget; `signoff sim signoff/cinchclock.toml duty --corner slow --at temp=85` repeats it.
+On the macro with the datasheet's load, `signoff sim duty` (nominal, this revision) reads 50.04 to 51.00% at typical, 48.66 to 51.01% at slow, 49.57 to 50.14% at fast and 49.38 to 50.66% at slow and 85 C, with a phase spread of 0.32, 0.83, 1.33 and 0.11%. The inv_8 adds about 40 nA of leakage at fast, so the power-down current there reads 4.870 uA against 4.827 uA (signoff sim pd at fast), and charging the wire from VDD raises the current at 1.0 GHz to 2.742 mA from 2.625 mA (signoff sim supply at typical). In the clean-clone CI run of commit 2eac914 the nominal figures are the same, and the ten typical samples read 1 to 2 points higher than with the gate driving the pin, because the gate's own skew of about -2 points at typical has gone: sample 3 reads up to 61.34% (59.51% before) and sample 9 down to 39.10% (38.00% before), so the mismatch rows still miss. The case at slow and 85 C runs outside CI, because CI is already over its time budget; `signoff sim signoff/cinchclock.toml duty --corner slow --at temp=85` repeats it.
