@@ -9,48 +9,49 @@ cinchclock wake-up testbench
 .option klu
 
 .control
-* The first wake runs 200 ns at the floor, so that a settling time up to the 150 ns limit still
-* leaves the ten settled cycles that the script averages; the second runs to 12 ns after READY,
-* which holds the first CLK_OUT pulse and eight clk_int cycles after it. Edge times resolve to a
-* few ps, and the settling times to one output cycle. The step stays at 20 ps, because at 40 ps
-* single periods at the fast top scatter by about 2%, the settling tolerance.
+* Each wake is a transient of its own, so each starts from the parked operating point, the
+* state after a long park. The wake at the bottom of the range records 600 ns after release,
+* and the script takes the mean frequency of its last 200 ns as settled; the wake at VDD runs to
+* 12 ns after READY, which holds the first CLK_OUT pulse and eight clk_int cycles after it, and
+* the script takes its last 50 ns. The script refuses a settled window whose two halves differ
+* by more than a quarter of the tolerance. At the bottom of the range clk_int runs periods of
+* 2.4 to 5.4 ns, so a 50 ps step limit resolves them to about 0.1%; at VDD the step stays at
+* 20 ps, because at 40 ps single periods at the fast top scatter by about 2%, the tolerance.
 
 * operating point by Newton, falling back to a 1 us transient from the sources
 optran 1 1 1 1n 1u 0
 
 save v(clk_out) v(ready) v(vdd) v(pd) v(xdut.clk_int) v(xdut.xcore.p1) v(xdut.xcore.n1)
+set wr_singlescale
+set wr_vecnames
 
-* first wake at the bottom of the range
+* wake at the bottom of the range
 alter vctrl dc = 0.3
 stop when time > 5n
-tran 20p 800n
+tran 50p 605n
 let supply = v(vdd)[length(time) - 1]
 let half = supply / 2
+set vsupply = "$&supply"
+set vhalf = "$&half"
 alter vpd dc = 0
 delete all
-stop when time > 205n
 resume
+wrdata wake_low.txt v(pd) v(xdut.clk_int) v(xdut.xcore.p1) v(xdut.xcore.n1)
 
-* park again and move VCTRL to VDD
-alter vpd dc = $&supply
-alter vctrl dc = $&supply
-delete all
-stop when time > 265n
-resume
-
-* second wake at the top of the range, on to READY and the first CLK_OUT pulses
+* wake at the top of the range, from a new parked operating point, on to READY
+alter vpd dc = $vsupply
+alter vctrl dc = $vsupply
+stop when time > 5n
+tran 20p 1u
 alter vpd dc = 0
 delete all
-stop when v(ready) > $&half
+stop when v(ready) > $vhalf
 resume
 let mark = time[length(time) - 1] + 12n
 delete all
 stop when time > $&mark
 resume
-
-set wr_singlescale
-set wr_vecnames
-wrdata wave.txt v(clk_out) v(ready) v(pd) v(xdut.clk_int) v(xdut.xcore.p1) v(xdut.xcore.n1)
+wrdata wake_high.txt v(clk_out) v(ready) v(pd) v(xdut.clk_int) v(xdut.xcore.p1) v(xdut.xcore.n1)
 .endc
 
 .end

@@ -125,41 +125,59 @@ def phase_spread(periods, phases: int = 3) -> PhaseSpread:
 def settling(
     rising_edges,
     event_time: float,
-    settled_cycles: int,
+    settled_window: float,
     tolerance: float = 0.02,
     extra_cycles: int = 3,
+    drift_limit: float | None = None,
 ) -> Settling:
-    """Settled frequency (last settled_cycles cycles) and settle time after event_time.
+    """Settled frequency (mean over the last settled_window of the record) and settle time after event_time.
 
-    The settle time runs from the event to the start of the first cycle from which
-    every later cycle is within tolerance of the settled frequency.
+    The settled frequency is that of the whole cycles in the record's last settled_window
+    seconds. The cycles of the window's first and second half must agree within
+    drift_limit (a quarter of the tolerance unless given), or the frequency is still moving
+    and the record is too short to call it settled. The settle time runs from the event to
+    the start of the first cycle from which every later cycle is within tolerance of the
+    settled frequency.
     """
-    if settled_cycles < 1 or extra_cycles < 0 or not tolerance > 0:
-        raise ValueError("settled_cycles must be at least 1, extra_cycles not negative, tolerance positive")
+    if not settled_window > 0 or extra_cycles < 0 or not tolerance > 0:
+        raise ValueError("settled_window and tolerance must be positive, extra_cycles not negative")
+    drift_limit = tolerance / 4 if drift_limit is None else drift_limit
     edges = np.asarray(rising_edges, dtype=float)
     if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
         raise MeasurementError("edge times must be finite and increasing")
 
     # Keep the cycles after the event
     edges = edges[edges >= event_time]
+    if edges.size < 2:
+        raise MeasurementError(f"{max(edges.size - 1, 0)} cycle(s) after {event_time:.6g} s")
     cycles = edges.size - 1
-    if cycles < settled_cycles + extra_cycles:
-        raise MeasurementError(
-            f"{max(cycles, 0)} cycle(s) after {event_time:.6g} s, "
-            f"at least {settled_cycles + extra_cycles} needed to judge settling"
-        )
-
-    # Average the last cycles
     frequencies = 1.0 / np.diff(edges)
-    settled = settled_cycles / (edges[-1] - edges[-1 - settled_cycles])
+
+    # Average the cycles of the last window, and compare its two halves
+    window_first = int(np.searchsorted(edges, edges[-1] - settled_window))
+    window_cycles = cycles - window_first
+    if edges[-1] - event_time < settled_window or window_cycles < 4 or window_first < extra_cycles:
+        raise MeasurementError(
+            f"{cycles} cycle(s) over {(edges[-1] - event_time):.6g} s after {event_time:.6g} s: too short "
+            f"for a settled window of {settled_window:.6g} s and {extra_cycles} cycles before it"
+        )
+    settled = window_cycles / (edges[-1] - edges[window_first])
+    middle = window_first + window_cycles // 2
+    early = (middle - window_first) / (edges[middle] - edges[window_first])
+    late = (cycles - middle) / (edges[-1] - edges[middle])
+    if abs(late - early) > drift_limit * settled:
+        raise MeasurementError(
+            f"frequency still moves by {(late - early) / settled:+.3%} between the halves of the last "
+            f"{settled_window:.6g} s, more than {drift_limit:.3%}, so the record does not reach its settled frequency"
+        )
 
     # Find the last cycle outside tolerance
     outside = np.flatnonzero(np.abs(frequencies - settled) > tolerance * settled)
     first_settled = 0 if outside.size == 0 else int(outside[-1]) + 1
-    if first_settled > cycles - settled_cycles:
+    if first_settled > window_first:
         raise MeasurementError(
             f"frequency does not settle within {tolerance:.1%} of {settled:.6g} Hz "
-            f"before the last {settled_cycles} cycles of the record"
+            f"before the last {settled_window:.6g} s of the record"
         )
 
     return Settling(

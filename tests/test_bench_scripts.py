@@ -332,9 +332,9 @@ def test_supply_search_miss_fails(tmp_path, monkeypatch, scale):
 # Wake, power-down and start-up records
 
 LOW_WAKE = dict(release=2.0, glitch=0.3, glitch_width=0.2, crossover=0.8, first=1.5,
-                period=2.0, amount=0.4, ratio=0.5, stop=58.0)
-HIGH_WAKE = dict(release=65.0, glitch=0.2, glitch_width=0.15, crossover=0.6, first=1.1,
-                 period=1.0, amount=0.3, ratio=0.6, stop=114.0)
+                period=2.0, amount=0.4, ratio=0.5, stop=258.0)
+HIGH_WAKE = dict(release=5.0, glitch=0.2, glitch_width=0.15, crossover=0.6, first=1.1,
+                 period=1.0, amount=0.3, ratio=0.6, stop=84.0)
 
 
 def hand_settle_ns(wake_case):
@@ -346,42 +346,47 @@ def hand_settle_ns(wake_case):
     return wake_case["first"] + sum(periods)
 
 
-def wake_clock(wake_case, stop=None):
-    """Glitch edge before the ring crossover, then a clock settling towards its final period."""
+def wake_clock(wake_case, stop=None, drift=0.0):
+    """Glitch edge before the ring crossover, then a clock settling towards its final period.
+
+    With drift, each period after the settling also shrinks by that share of the period per 100 ns.
+    """
     release = wake_case["release"] * NS
     glitch = release + wake_case["glitch"] * NS
     rises = settling_clock(release + wake_case["first"] * NS, wake_case["period"] * NS,
                            wake_case["amount"], wake_case["ratio"], (stop or wake_case["stop"]) * NS)
+    if drift:
+        periods = np.diff(rises) * (1 - drift * (rises[1:] - rises[0]) / (100 * NS))
+        rises = rises[0] + np.concatenate([[0.0], np.cumsum(periods)])
     return [glitch, glitch + wake_case["glitch_width"] * NS], half_duty(rises)
 
 
-@lru_cache(maxsize=None)
-def wake_files(vdd, stop_clock_at_ready=False):
-    time = grid(115 * NS)
-    low_glitch, low_edges = wake_clock(LOW_WAKE)
-    high_glitch, high_edges = wake_clock(HIGH_WAKE, 95.5 if stop_clock_at_ready else None)
+def wake_record(wake_case, vdd, stop_clock=None, drift=0.0):
+    """Time, the ring's crossover after release, and the PD and clk_int traces of one wake."""
+    time = grid((wake_case["stop"] + 1) * NS)
+    glitch, edges = wake_clock(wake_case, stop_clock, drift)
 
-    # Park the ring with P1 above N1 and cross over once each release
-    toggles = [(LOW_WAKE["release"] + LOW_WAKE["crossover"]) * NS]
-    toggles += [edge - 0.2 * NS for edge in low_edges] + [60.1 * NS]
-    toggles += [(HIGH_WAKE["release"] + HIGH_WAKE["crossover"]) * NS]
-    toggles += [edge - 0.2 * NS for edge in high_edges]
+    # Park the ring with P1 above N1 and cross over once after release
+    toggles = [(wake_case["release"] + wake_case["crossover"]) * NS] + [edge - 0.2 * NS for edge in edges]
     difference = differential(time, toggles, 0.35)
-
-    # Raise READY 25 ns after the first release and 30 ns after the second
-    ready = logic(time, [27 * NS, 60 * NS, 95 * NS], vdd)
-    low_output = pulse_train(np.arange(27.5, 57, 2.0) * NS, [1 * NS] * 15)
-    high_output = pulse_train([95.4 * NS] + list(np.arange(96.4, 113, 1.0) * NS), [370 * PS] + [500 * PS] * 17)
     columns = {
-        "v(clk_out)": logic(time, low_output + high_output, vdd),
-        "v(ready)": ready,
-        "v(vctrl)": stepped(time, 0.3, [(60 * NS, vdd)]),
-        "v(pd)": logic(time, [2 * NS, 60 * NS, 65 * NS], vdd, start_high=True),
-        "v(xdut.clk_int)": logic(time, low_glitch + low_edges + high_glitch + high_edges, vdd),
+        "v(pd)": logic(time, [wake_case["release"] * NS], vdd, start_high=True),
+        "v(xdut.clk_int)": logic(time, glitch + edges, vdd),
         "v(xdut.xcore.p1)": 0.6 * vdd + 0.5 * difference,
         "v(xdut.xcore.n1)": 0.6 * vdd - 0.5 * difference,
     }
-    return {"wave.txt": table_text(time, columns)}
+    return time, columns
+
+
+@lru_cache(maxsize=None)
+def wake_files(vdd, stop_clock_at_ready=False, low_drift=0.0):
+    low_time, low = wake_record(LOW_WAKE, vdd, drift=low_drift)
+    high_time, high = wake_record(HIGH_WAKE, vdd, 35.5 if stop_clock_at_ready else None)
+
+    # Raise READY 30 ns after the release at VDD, with the first CLK_OUT pulse cut to 370 ps
+    high_output = pulse_train([35.4 * NS] + list(np.arange(36.4, 83, 1.0) * NS), [370 * PS] + [500 * PS] * 47)
+    high = {"v(clk_out)": logic(high_time, high_output, vdd), "v(ready)": logic(high_time, [35 * NS], vdd), **high}
+    return {"wake_low.txt": table_text(low_time, low), "wake_high.txt": table_text(high_time, high)}
 
 
 def test_wake(tmp_path, monkeypatch):
@@ -401,6 +406,16 @@ def test_wake(tmp_path, monkeypatch):
     check(figures, "ready_ns", 30.0)
     check(figures, "first_pulse_ps", 370.0)
     check(figures, "first_pulse_pct", 37.0, rel=1e-4)
+
+
+def test_wake_still_drifting_at_the_floor_fails_the_run(tmp_path, monkeypatch, capsys):
+    # Periods shrink 1% per 100 ns, so the halves of the last 200 ns differ by about 1%
+    use_run(tmp_path, monkeypatch, wake_files(1.2, low_drift=0.01), 1.2)
+    print("wake at the floor with the frequency still rising at the end of the record: expecting exit 1")
+    with pytest.raises(SystemExit) as stopped:
+        common.main(wake.measure)
+    assert stopped.value.code == 1
+    assert "still moves" in capsys.readouterr().err
 
 
 @lru_cache(maxsize=None)
@@ -641,7 +656,7 @@ def spoil(text, case):
 BAD_TABLES = [
     pytest.param(script, name, case, id=f"{script}-{name}-{case}")
     for script in SCRIPTS
-    for name in (["loop_floor.txt", "loop_top.txt"] if script == "stability" else ["wave.txt"])
+    for name in {"stability": ["loop_floor.txt", "loop_top.txt"], "wake": ["wake_low.txt", "wake_high.txt"]}.get(script, ["wave.txt"])
     for case in ("missing", "non-numeric value", "header only")
 ]
 BAD_LOGS = [

@@ -107,7 +107,7 @@ def test_settle_time_of_an_exponential(start_frequency, final_frequency, toleran
     time_constant = 50 * NS
     event_time = 100 * NS
     edges = exponential_edges(start_frequency, final_frequency, time_constant, event_time, 800 * NS)
-    result = settling(edges, event_time, settled_cycles=50, tolerance=tolerance)
+    result = settling(edges, event_time, settled_window=100 * NS, tolerance=tolerance)
 
     # |f0 - f1| exp(-t/tau) = tolerance f1
     expected = time_constant * np.log(abs(start_frequency - final_frequency) / (tolerance * final_frequency))
@@ -125,26 +125,40 @@ def test_settle_time_of_an_exponential(start_frequency, final_frequency, toleran
 
 def test_already_settled_clock_settles_at_its_first_edge():
     edges = 100 * NS + np.arange(200) * NS
-    result = settling(edges, 99.5 * NS, settled_cycles=50)
+    result = settling(edges, 99.5 * NS, settled_window=50 * NS)
     print(f"steady clock: settle time {result.settle_time / NS:.3f} ns")
     assert result.settle_time == pytest.approx(0.5 * NS)
 
 
 def test_drifting_clock_never_settles():
-    # Period grows 0.1% per cycle, so the last 50 cycles span about 5%
-    periods = NS * 1.001 ** np.arange(300)
+    # Period grows 0.01% per cycle, so the halves of the last 50 ns differ by about 0.25%,
+    # over a quarter of a 0.5% tolerance, while every cycle of the window is within 0.5% of their mean
+    periods = NS * 1.0001 ** np.arange(300)
     edges = np.concatenate([[0.0], np.cumsum(periods)])
-    print("drifting clock must be reported as unsettled")
+    print("drifting clock must be reported as still moving")
+    with pytest.raises(MeasurementError, match="still moves"):
+        settling(edges, 0.0, settled_window=50 * NS, tolerance=0.005)
+    assert settling(edges, 0.0, settled_window=50 * NS, tolerance=0.005, drift_limit=0.003).settled_frequency > 0
+
+
+def test_clock_outside_tolerance_in_its_window_never_settles():
+    # A steady clock with one cycle 5% long inside the last 50 ns
+    periods = np.full(200, NS)
+    periods[180] = 1.05 * NS
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    print("a cycle off by 5% inside the settled window must be reported as unsettled")
     with pytest.raises(MeasurementError, match="does not settle"):
-        settling(edges, 0.0, settled_cycles=50)
+        settling(edges, 0.0, settled_window=50 * NS)
 
 
 def test_short_record_is_refused():
     edges = np.arange(52) * NS
-    print("52 edges give 51 cycles, fewer than 50 + 3")
-    with pytest.raises(MeasurementError, match="needed"):
-        settling(edges, 0.0, settled_cycles=50)
-    assert settling(edges, 0.0, settled_cycles=48).settle_time == 0.0
+    print("51 ns of record after the event, with 50 ns settled, leaves fewer than 3 cycles before the window")
+    with pytest.raises(MeasurementError, match="too short"):
+        settling(edges, 0.0, settled_window=50 * NS)
+    with pytest.raises(MeasurementError, match="too short"):
+        settling(edges, 0.0, settled_window=60 * NS)
+    assert settling(edges, 0.0, settled_window=48 * NS).settle_time == 0.0
 
 
 # Phase spread
