@@ -659,26 +659,69 @@ def draw_duty(spec, configuration, path):
 
 
 WAKE_TRACES = [("v(pd)", "PD"), ("v(xdut.clk_int)", "clk_int"), ("v(ready)", "READY"), ("v(clk_out)", "CLK_OUT")]
+WAKE_CASES = [("low", "wake_low.txt", "VCTRL = 0.3 V"), ("high", "wake_high.txt", "VCTRL = VDD")]
+
+
+def wake_deviation(table, name):
+    """Cycle starts after the release and each cycle's frequency off the settled one, as the wake script reads them."""
+    from cinchclock.benches.wake import SETTLED_WINDOW, release
+    from cinchclock.clock import settling
+    from cinchclock.waveform import full_swing_edges
+
+    vdd = float(np.max(table["v(pd)"]))
+    released = release(table.scale, table["v(pd)"], vdd)
+    edges = full_swing_edges(table.scale, table["v(xdut.clk_int)"], vdd, "rising")
+    settle = settling(edges[edges > released], released, SETTLED_WINDOW[name])
+    deviation = (settle.cycle_frequencies / settle.settled_frequency - 1) * 100
+    return (settle.cycle_starts - released) * 1e9, deviation, settle.settle_time * 1e9
 
 
 def draw_wake(spec, path):
     plot = Plot(path.name)
-    wave = spec / "wake" / "typ" / "wave.txt"
-    try:
-        table = read_wrdata(wave, required=[name for name, _ in WAKE_TRACES])
-    except MeasurementError as error:
-        plot.notes = [f"not drawn, as {error}"]
-        return plot
+    tables = {}
+    for name, file, _ in WAKE_CASES:
+        wave = spec / "wake" / "typ" / file
+        try:
+            tables[name] = read_wrdata(wave, required=["v(pd)", "v(xdut.clk_int)"] + (
+                [trace for trace, _ in WAKE_TRACES] if name == "high" else []))
+        except MeasurementError as error:
+            plot.notes = [f"not drawn, as {error}"]
+            return plot
 
-    # Stack the four traces on one time axis
+    # Stack the four traces of the wake at VDD on one time axis
     plt = pyplot()
-    figure, stack = plt.subplots(len(WAKE_TRACES), 1, sharex=True, figsize=(6.4, 4.2))
-    time_ns = table.scale * 1e9
+    figure, stack = plt.subplots(len(WAKE_TRACES) + 1, 1, figsize=(6.4, 5.6),
+                                 gridspec_kw={"height_ratios": [1] * len(WAKE_TRACES) + [2.2]})
+    high = tables["high"]
+    time_ns = high.scale * 1e9
     for axes, (name, label) in zip(stack, WAKE_TRACES):
-        axes.plot(time_ns, table[name], color="black", linewidth=0.5)
+        axes.plot(time_ns, high[name], color="black", linewidth=0.5)
         axes.set_ylabel(f"{label} (V)", fontsize=7)
         axes.tick_params(labelsize=7)
-    stack[-1].set_xlabel("time (ns)")
+        axes.sharex(stack[0])
+        if axes is not stack[len(WAKE_TRACES) - 1]:
+            axes.tick_params(labelbottom=False)
+    stack[len(WAKE_TRACES) - 1].set_xlabel("time, wake at VCTRL = VDD (ns)", fontsize=7)
+
+    # Each cycle's frequency against the settled one, for both wakes
+    deviation = stack[-1]
+    for (name, _, label), style in zip(WAKE_CASES, ("-", "--")):
+        try:
+            starts, off, settle = wake_deviation(tables[name], name)
+        except MeasurementError as error:
+            plot.notes.append(f"no settling curve at {label}, as {error}")
+            continue
+        deviation.plot(starts, off, style, color="black", linewidth=0.7, label=f"{label}: settles at {settle:.0f} ns")
+    for level in (-2, 2):
+        deviation.axhline(level, color="grey", linewidth=0.5)
+    deviation.axvline(150, color="grey", linewidth=0.5, linestyle=":")
+    deviation.set_ylim(-10, 10)
+    deviation.set_xlim(0, 300)
+    deviation.set_xlabel("time after PD falls (ns)", fontsize=7)
+    deviation.set_ylabel("clk_int off settled (%)", fontsize=7)
+    deviation.tick_params(labelsize=7)
+    if deviation.lines and deviation.get_legend_handles_labels()[0]:
+        deviation.legend(fontsize=7, loc="upper right")
     figure.tight_layout(h_pad=0.3)
     save(figure, path, spec)
     plot.drawn = True

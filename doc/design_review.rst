@@ -305,3 +305,9 @@ The landed drawn core was run on a fresh clone, and its waveforms were read node
      - An inv_1 and an inv_8 after the gate, with matched fanouts.
      - duty rows at every corner on the datasheet's load
      - yes
+   * - DC-13
+     - From a long park at VCTRL = 0.3 V, frequency settled 215 to 250 ns after PD fell; the wake bench's reference was not final.
+     - high
+     - 1 uA and a release boost into vtoi's sense node.
+     - wake_settle_floor, every corner
+     - yes

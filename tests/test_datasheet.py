@@ -143,6 +143,7 @@ def test_whole_datasheet_from_the_tiny_run(tmp_path):
     assert "no slow curve" in notes["frequency_vs_vctrl.png"]
     assert "measurement failed" in notes["duty_corners.png"]
     assert "no model spread at slow" in notes["mismatch.png"]
+    assert "no settling curve at VCTRL = 0.3 V" in notes["wake.png"], "the tiny wake records are too short to settle"
     for plot in plots:
         image = Image.open(tmp_path / plot.name)
         assert image.text["Software"] == "doc/datasheet.py"

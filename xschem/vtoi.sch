@@ -8,11 +8,11 @@ T {vtoi: control voltage to tail bias} 40 -260 0 0 0.6 0.6 {}
 T {IREF diode, two half units} 420 -170 0 0 0.4 0.4 {}
 T {half unit, long L for matching across the array} 430 100 0 0 0.25 0.25 {}
 T {second half unit, 20 uA in the pair} 760 100 0 0 0.25 0.25 {}
-T {PMOS reference for clamp and floor} 420 170 0 0 0.4 0.4 {}
+T {PMOS reference for clamp, floor and the sense-node bias} 420 170 0 0 0.4 0.4 {}
 T {two IREF units in parallel give 20 uA, so pb settles in a few ns} 430 440 0 0 0.25 0.25 {}
 T {second unit, in parallel} 760 440 0 0 0.25 0.25 {}
 T {park switch, opens the reference branch} 1090 440 0 0 0.25 0.25 {}
-T {park pull-up, turns clamp and floor off} 1420 440 0 0 0.25 0.25 {}
+T {park pull-up, turns clamp, floor and the sense-node bias off} 1420 440 0 0 0.25 0.25 {}
 T {reference diode, 16 fingers of 1u/1u, small gate area for a fast pb} 1750 440 0 0 0.25 0.25 {}
 T {Clamp and control pair} 420 510 0 0 0.4 0.4 {}
 T {16 fingers, as the reference: 20 uA limit, 80 uA at the output, under what the loads carry at slow} 430 780 0 0 0.25 0.25 {}
@@ -21,9 +21,9 @@ T {park switch, opens the VCTRL branch} 1090 780 0 0 0.25 0.25 {}
 T {upper half of the VCTRL pair, wide so the lower half sets the current; 0.5u long because its gate charge kicks the stack low on a VCTRL step} 1420 780 0 0 0.25 0.25 {}
 T {lower half, sets gain and the low end at fast} 1750 780 0 0 0.25 0.25 {}
 T {Sense mirror, cascode gates on TAILB so their charge at release stays off IREF} 420 850 0 0 0.4 0.4 {}
-T {input cascode, matches the output drain voltage} 430 1120 0 0 0.25 0.25 {}
+T {input cascode, matches the output drain voltage; 16u, as its channel sits on ns in triode at the floor} 430 1120 0 0 0.25 0.25 {}
 T {sense device of the control current} 760 1120 0 0 0.25 0.25 {}
-T {output cascode, keeps VDD off the copy} 1090 1120 0 0 0.25 0.25 {}
+T {output cascode, keeps VDD off the copy; the input cascode's size} 1090 1120 0 0 0.25 0.25 {}
 T {unity copy into the PMOS diode} 1420 1120 0 0 0.25 0.25 {}
 T {park pull-down on the sense gate} 1750 1120 0 0 0.25 0.25 {}
 T {PMOS mirror, gain of four, and floor} 420 1190 0 0 0.4 0.4 {}
@@ -280,8 +280,8 @@ C {lab_pin.sym} 1900 750 0 1 {name=l45 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 1990 680 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 1020 0 0 {name=Mscas
 l=0.5u
-w=64u
-ng=32
+w=16u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -304,8 +304,8 @@ C {lab_pin.sym} 910 1090 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 1020 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 1020 0 0 {name=Mccas
 l=0.5u
-w=64u
-ng=32
+w=16u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -583,38 +583,72 @@ C {lab_pin.sym} 2890 1970 0 1 {name=l329 sig_type=std_logic lab=tailb}
 C {lab_pin.sym} 2890 2110 0 1 {name=l330 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 2980 2040 0 1 {name=l331 sig_type=std_logic lab=vss}
 T {holds TAILB on IREF in PD} 2740 2140 0 0 0.25 0.25 {}
-T {Keep-alive of the PMOS diode: 1 uA, so that DSUM recovers in ns after the boost even at the floor} 420 2210 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 2380 0 0 {name=Mkasw
+T {Sense-node bias and boost: at the floor the control device carries under 0.1 uA, so ns needs its own bias to settle in ns} 420 2210 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 2380 0 0 {name=Mka
+l=1u
+w=0.8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 500 2380 540 2380 {lab=pb}
+N 580 2310 580 2350 {lab=vdd}
+N 580 2410 580 2450 {lab=ns}
+N 580 2380 670 2380 {lab=vdd}
+C {lab_pin.sym} 500 2380 0 0 {name=l900 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 580 2310 0 1 {name=l901 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 2450 0 1 {name=l902 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 670 2380 0 1 {name=l903 sig_type=std_logic lab=vdd}
+T {keep-alive, 0.8 of a reference finger: 1 uA into ns, which the copy carries to the PMOS diode as well; no switch, as pb sits at VDD in PD} 430 2480 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 890 2380 0 0 {name=Mnbp
+l=1u
+w=8u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 830 2380 870 2380 {lab=pb}
+N 910 2310 910 2350 {lab=vdd}
+N 910 2410 910 2450 {lab=nbs}
+N 910 2380 1000 2380 {lab=vdd}
+C {lab_pin.sym} 830 2380 0 0 {name=l904 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 910 2310 0 1 {name=l905 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 910 2450 0 1 {name=l906 sig_type=std_logic lab=nbs}
+C {lab_pin.sym} 1000 2380 0 1 {name=l907 sig_type=std_logic lab=vdd}
+T {boost source, 8 reference fingers: 10 uA} 760 2480 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 2380 0 0 {name=Mnbsw
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1160 2380 1200 2380 {lab=boost}
+N 1240 2310 1240 2350 {lab=ns}
+N 1240 2410 1240 2450 {lab=nbs}
+N 1240 2380 1330 2380 {lab=vss}
+C {lab_pin.sym} 1160 2380 0 0 {name=l908 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 1240 2310 0 1 {name=l909 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 1240 2450 0 1 {name=l910 sig_type=std_logic lab=nbs}
+C {lab_pin.sym} 1330 2380 0 1 {name=l911 sig_type=std_logic lab=vss}
+T {boost switch: ns starts above its floor level and falls to it through the sense device} 1090 2480 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1550 2380 0 0 {name=Mnbu
 l=0.13u
 w=0.5u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
 }
-N 500 2380 540 2380 {lab=parkb}
-N 580 2310 580 2350 {lab=dsum}
-N 580 2410 580 2450 {lab=kas}
-N 580 2380 670 2380 {lab=vss}
-C {lab_pin.sym} 500 2380 0 0 {name=l900 sig_type=std_logic lab=parkb}
-C {lab_pin.sym} 580 2310 0 1 {name=l901 sig_type=std_logic lab=dsum}
-C {lab_pin.sym} 580 2450 0 1 {name=l902 sig_type=std_logic lab=kas}
-C {lab_pin.sym} 670 2380 0 1 {name=l903 sig_type=std_logic lab=vss}
-T {park switch, no current in PD} 430 2480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 890 2380 0 0 {name=Mka
-l=8u
-w=0.4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 830 2380 870 2380 {lab=tailb}
-N 910 2310 910 2350 {lab=kas}
-N 910 2410 910 2450 {lab=vss}
-N 910 2380 1000 2380 {lab=vss}
-C {lab_pin.sym} 830 2380 0 0 {name=l904 sig_type=std_logic lab=tailb}
-C {lab_pin.sym} 910 2310 0 1 {name=l905 sig_type=std_logic lab=kas}
-C {lab_pin.sym} 910 2450 0 1 {name=l906 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1000 2380 0 1 {name=l907 sig_type=std_logic lab=vss}
-T {1 uA from TAILB (5 uA per um at 4u), 4 uA more floor} 760 2480 0 0 0.25 0.25 {}
+N 1490 2380 1530 2380 {lab=parkb}
+N 1570 2310 1570 2350 {lab=vdd}
+N 1570 2410 1570 2450 {lab=nbs}
+N 1570 2380 1660 2380 {lab=vdd}
+C {lab_pin.sym} 1490 2380 0 0 {name=l912 sig_type=std_logic lab=parkb}
+C {lab_pin.sym} 1570 2310 0 1 {name=l913 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1570 2450 0 1 {name=l914 sig_type=std_logic lab=nbs}
+C {lab_pin.sym} 1660 2380 0 1 {name=l915 sig_type=std_logic lab=vdd}
+T {park pull-up, holds nbs at VDD in PD} 1420 2480 0 0 0.25 0.25 {}

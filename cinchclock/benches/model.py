@@ -28,9 +28,8 @@ RING_PAIRS = (("p1", "n1"), ("p2", "n2"), ("p3", "n3"), ("p4", "n4"), ("p5", "n5
 # Sweep of the whole macro from VDD down to 0.3 V, at these shares of the
 # range above 0.3 V
 # The bias settles from the park in about 100 ns at VDD, and after each step
-# more slowly the lower the current: at 0.3 V the vtoi's sense node settles
-# with a time constant of about 40 ns at typical, and the points near the
-# floor settle slowest at the slow corner, so the lower points hold longest.
+# more slowly the lower the current, slowest near the floor at the slow
+# corner, so the lower points hold longest.
 # Each point is read over the end of its hold, at least three periods at the
 # slow corner.
 SWEEP_SHARES = (1.0, 0.65, 0.4, 0.2, 0.0)

@@ -289,7 +289,7 @@ The vtoi's square law with mobility reduction missed the DC transfer by up to 1%
 
 ## Bias settling after a VCTRL step
 
-The model bench compares the model with the whole macro across the control range, so each of its points must be settled. After a step down from VDD the macro's frequency at 0.3 V was still falling 120 ns later at typical (0.2304 GHz, against 0.2221 GHz on the drawn ring at the same DC bias), and released from the park at 0.3 V it was still rising 300 ns later (0.2202 GHz). The slow node is the vtoi's sense node (ns), which its sub-microampere control current charges with a time constant of about 40 ns at typical, and longer at slow. At VDD, released from a long park (the transient operating point), the macro starts at 1.373 GHz 40 ns after release and settles at 1.309 GHz, within 2% from about 65 ns and within 0.3% from 150 ns, through TAILB and the replica loop's compensation node. For a PLL this slow pole of the VCO's control path, near 4 MHz at the floor, adds phase lag inside a loop bandwidth of a few MHz, and the wake bench's second release, which follows a park of about 60 ns, settles faster than a release from a long park would.
+The model bench compares the model with the whole macro across the control range, so each of its points must be settled. After a step down from VDD the macro's frequency at 0.3 V was still falling 120 ns later at typical (0.2304 GHz, against 0.2221 GHz on the drawn ring at the same DC bias), and released from the park at 0.3 V it was still rising 300 ns later (0.2202 GHz). The slow node is the vtoi's sense node (ns), which its sub-microampere control current charges with a time constant of about 40 ns at typical, and longer at slow. At VDD, released from a long park (the transient operating point), the macro starts at 1.373 GHz 40 ns after release and settles at 1.309 GHz, within 2% from about 65 ns and within 0.3% from 150 ns, through TAILB and the replica loop's compensation node. For a PLL this slow pole of the VCO's control path, near 4 MHz at the floor, adds phase lag inside a loop bandwidth of a few MHz, and the wake bench's second release, which follows a park of about 60 ns, settles faster than a release from a long park would. Both were taken up later ("Settling at the floor after a long park").
 
 The sweep therefore holds VDD for 100 ns, the next two points for 40 and 80 ns, 0.2 of the range for 100 ns and 0.3 V for 200 ns, and reads each over the end of its hold (12 to 24 ns). With shorter holds the typical and slow runs missed the model by up to 4.3% at the points near the floor, all from the unsettled macro. The deck limits its step to 50 ps, which reads the frequencies within 0.3% of a 20 ps limit in two thirds of the time (lab runs at typical, 188 s against 270 s).
 
@@ -479,3 +479,27 @@ A lab deck outside the project drove the gate from a 1 GHz kit-inverter clock, w
 A buffer leaves the gate's own skew in place, because its first stage is light and its second heavily loaded. With an inv_1 behind the gate, the gate's output stage sees a small load, and the inv_1 drives the inv_8 at about the fanout at which the inv_8 drives the pin, so the slow rise of each stage is offset by the fast fall of the next. The top level now drives CLK_OUT through an inv_1 and an inv_8. In the same deck it moves the duty cycle by -0.86 to +1.11 points over ss at 85 C, ff at 1.08 V and 85 C, ss at 1.32 V and -40 C and the sf and fs corners at typical, at 1.0 GHz, and by at most 0.54 point at 0.5 GHz.
 
 On the macro with the datasheet's load, `signoff sim duty` (nominal, this revision) reads 50.04 to 51.00% at typical, 48.66 to 51.01% at slow, 49.57 to 50.14% at fast and 49.38 to 50.66% at slow and 85 C, with a phase spread of 0.32, 0.83, 1.33 and 0.11%. The inv_8 adds about 40 nA of leakage at fast, so the power-down current there reads 4.870 uA against 4.827 uA (signoff sim pd at fast), and charging the wire from VDD raises the current at 1.0 GHz to 2.742 mA from 2.625 mA (signoff sim supply at typical). In the clean-clone CI run of commit 2eac914 the nominal figures are the same, and the ten typical samples read 1 to 2 points higher than with the gate driving the pin, because the gate's own skew of about -2 points at typical has gone: sample 3 reads up to 61.34% (59.51% before) and sample 9 down to 39.10% (38.00% before), so the mismatch rows still miss. The case at slow and 85 C runs outside CI, because CI is already over its time budget; `signoff sim signoff/cinchclock.toml duty --corner slow --at temp=85` repeats it.
+
+## Settling at the floor after a long park
+
+The wake bench released its first case, at VCTRL = 0.3 V, into a 200 ns record and took the mean of its last ten cycles, 160 to 205 ns after release, as the settled frequency, while the frequency was still rising; its second case, at VDD, followed a park of about 60 ns. Each case now runs as a transient of its own from the parked operating point: the floor case for 600 ns, with the mean over its last 200 ns as settled, and the case at VDD to 12 ns after READY, with the mean over its last 50 ns; the script refuses a settled window whose halves differ by more than 0.5%. On the previous circuit this bench reads 252.2 ns to settle at the floor (0.2307 GHz settled) and 55.0 ns at VDD at typical (signoff sim wake at typical, commit 1ed241d), against 150 ns.
+
+At VCTRL = 0.3 V the control device carried 0.09 uA, and the sense node ns, which the park holds at VSS, was charged by that current alone. Its capacitance, about 0.45 pF, was half the channel of the 64u input cascode, which sits in triode on ns at the floor. In a lab deck outside the project (vtoi, replica_bias, park_delay and the schematic core at typical, VCTRL = 0.3 V through 10 kOhm, released at 5 ns from the parked operating point, 800 ns), ns read 98.4 mV 150 ns after release against 118.1 mV at the end, relaxing with a time constant of about 85 ns, and the ring ran 3% slow at 150 ns.
+
+Attempts in the same deck, with the time until every ring period stays within 2% of the mean over the last 200 ns (ns):
+
+| Variant | typical | ss, 1.08 V, 85 C | slow | fast |
+|---|---|---|---|---|
+| before: 1 uA keep-alive into DSUM, cascodes 64u/0.5u | 197.4 | not run | not run | not run |
+| 1: the keep-alive moved into ns, from pb | 161.1 | not run | not run | not run |
+| 2: as 1 with 2 uA, floor 34% higher | 102.5 | not run | not run | not run |
+| 3: as 1 without the input cascode | 43.1 | 80.9 | 78.9 | 52.7 |
+| 4: as 1 with both cascodes 16u/0.5u | 82.4 | 94.0 | 92.7 | not run |
+| 5: as 1 with both cascodes 32u/0.5u | 108.7 | 131.5 | 112.7 | not run |
+| 6: as 3 with 10 uA into ns while the boost is on | 63.1 | 82.4 | 62.0 | not run |
+| 7: as 4 with the same boost into ns | 41.4 | 66.7 | 55.9 | not run |
+| 8, kept: as 7, the keep-alive without a switch and a park pull-up on the boost source | 48.7 | 66.1 | 54.6 | 35.2 |
+
+Without the input cascode (3) the copy's drain sits about 80 mV under ns at the top, and the top current fell 3.8% at typical. With both cascodes at 16u the copy still matches the sense device (21.14 against 21.03 uA at typical and 19.70 against 19.73 uA at slow, at VDD, operating points of variant 4 in the same deck), and the input cascode's channel on ns is a quarter of what it was. Once ns has its own 1 uA, what is left at the floor is the PMOS diode's recovery after the start-up boost: at ss and 85 C, where the boost lasts longest, the ring runs 10% fast 60 ns after release and 2.9% fast at 70 ns (variant 7). At VDD variant 8 settles in 42.0 ns at typical and 53.6 ns at fast (46.8 and 54.9 ns before), and the ring's top frequency at typical is unchanged (0.6180 against 0.6181 GHz).
+
+On the macro, signoff sim wake (this revision) reads 55.1 and 49.3 ns to settle at the floor and at VDD at typical, 65.2 and 22.4 ns at slow, 43.6 and 64.3 ns at fast, and 70.8 and 41.3 ns at ss, 1.08 V and 85 C, with first edges of 9.33, 11.57, 7.79 and 14.56 ns at the floor. The keep-alive now reaches VBN through the copy, so the floor at fast falls to 0.3801 GHz from 0.4192 GHz (signoff sim span at fast); linearity at typical reads 1.81% against 2.42% (signoff sim linearity at typical), and the power-down current at fast 4.869 uA (signoff sim pd at fast).
