@@ -20,11 +20,15 @@ rring ring 0 1meg
 * The macro runs at VDD until READY and is read there first, before any VCTRL step, since the
 * converter can fall into sub-rate states after a step. The searches then read the ring tap, whose
 * frequency times three is the output's, so a converter that drops cycles cannot mislead them; the
-* script still refuses a CLK_OUT window more than 1% off its target. In lab step runs at the three
-* corners (circuit of commit 337b41b) the ring came within 0.4% of its final frequency 26 ns after
-* the step from VDD to 1.0 GHz, and within 0.3% 40 ns after the step from 1.0 to 0.5 GHz, except
-* at fast (1.8%), which the next correction absorbs. A correction at 0.5 GHz is small and settles
-* in 24 ns. A step that reads within 0.5% opens its window at once. The solver tolerance resolves
+* script still refuses a CLK_OUT window more than 1% off its target. The first step, from VDD to
+* near 1.0 GHz, stops the ring at fast for about 15 ns, and the ring overshoots while it restarts
+* (design notes, "Ring stops after a VCTRL step at fast"); a lab copy of this deck at fast (this
+* revision) read 1.14 GHz 28 ns after the step, 0.978 GHz at 40 ns and 0.965 GHz, settled, from
+* 60 ns, so the first reading waits 60 ns. Later corrections are small and were read 26 ns after
+* their step. In lab step runs at the three corners (circuit of commit 337b41b) the ring came within
+* 0.3% of its final frequency 40 ns after the step from 1.0 to 0.5 GHz, except at fast (1.8%),
+* which the next correction absorbs. A correction at 0.5 GHz is small and settles in 24 ns. A step
+* that reads within 0.5% opens its window at once. The solver tolerance resolves
 * the frequency to about 0.5% and the duty cycle to about 0.3 point (design notes).
 
 * operating point by Newton, falling back to a 1 us transient from the sources
@@ -81,7 +85,7 @@ while index < 2
   let target = 1.0e9 / (index + 1)
   if index eq 0
     let steps = 5
-    let first_settle = 26n
+    let first_settle = 60n
     let settle = 26n
     let reading = 7n
     let span = 12n

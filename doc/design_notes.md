@@ -503,3 +503,26 @@ Attempts in the same deck, with the time until every ring period stays within 2%
 Without the input cascode (3) the copy's drain sits about 80 mV under ns at the top, and the top current fell 3.8% at typical. With both cascodes at 16u the copy still matches the sense device (21.14 against 21.03 uA at typical and 19.70 against 19.73 uA at slow, at VDD, operating points of variant 4 in the same deck), and the input cascode's channel on ns is a quarter of what it was. Once ns has its own 1 uA, what is left at the floor is the PMOS diode's recovery after the start-up boost: at ss and 85 C, where the boost lasts longest, the ring runs 10% fast 60 ns after release and 2.9% fast at 70 ns (variant 7). At VDD variant 8 settles in 42.0 ns at typical and 53.6 ns at fast (46.8 and 54.9 ns before), and the ring's top frequency at typical is unchanged (0.6180 against 0.6181 GHz).
 
 On the macro, signoff sim wake (this revision) reads 55.1 and 49.3 ns to settle at the floor and at VDD at typical, 65.2 and 22.4 ns at slow, 43.6 and 64.3 ns at fast, and 70.8 and 41.3 ns at ss, 1.08 V and 85 C, with first edges of 9.33, 11.57, 7.79 and 14.56 ns at the floor. The keep-alive now reaches VBN through the copy, so the floor at fast falls to 0.3801 GHz from 0.4192 GHz (signoff sim span at fast); linearity at typical reads 1.81% against 2.42% (signoff sim linearity at typical), and the power-down current at fast 4.869 uA (signoff sim pd at fast).
+
+## Steps to the floor at fast after the sense-node bias
+
+The clean-clone CI run of commit 95d0a2e, the first with the sense-node bias, missed two rows at fast that the run of commit 2eac914 met. The duty search's 1.0 GHz window ended at 0.9783 GHz, 2.2% off, and step_ratio read 56.8% after the step from 0.6 VDD to 0.3 V. Lab copies of the two CI decks at fast, with the CI run's netlists, repeat both figures. They give 0.76% for step_ratio with the previous vtoi, and the figures below with the variants.
+
+Both come from the known stop of the ring after a large VCTRL step down at fast ("Ring stops after a VCTRL step at fast"). After the step to 0.3 V, DSUM rises and I_cont falls within about 5 ns. The replica loop takes about 25 ns to raise VBP, so for that time the loads are too strong for the current, and the swing collapses from about 160 ns. The previous vtoi did the same: the swing was under 3 mV from 164 to 188 ns. The ring then regrows from a residual of microvolts, e-folding every 3 to 4 ns.
+
+With the previous vtoi, the slow tail of ns kept I_cont a few percent above its final value 40 ns after the step, and the ring regrew from about 188 ns. With the sense-node bias, ns reaches the floor sooner, and the floor at fast is lower, because the bias lifts ns and so takes current from the control device (VBN settles at 305 against 319 mV). The ring then regrows from about 200 ns, and step_ratio's window opens at 203 ns. While the swing is small, the converter and the duty loop toggle on the weak decision signal, so clk_int ran at 4.7 times the ring in that window. The figure then hangs on the regrowth's timing to within a few ns, which is why the variants spread from 0.35 to 112%.
+
+| Attempt, lab copy of the step_ratio deck at fast | step_ratio |
+|---|---|
+| previous vtoi | 0.76% |
+| kept vtoi | 56.8% |
+| 1: 150 kOhm in series with the control gates, a pole of 15 to 25 ns | 0.35%. The duty search at fast then ended 9.2% off 1.0 GHz, because its readings 26 ns after each step were not settled, and the model bench's 40 ns holds would read points that were not settled either. Not kept |
+| 2: 50 kOhm, 25 kOhm | 92.6%, 109.7% |
+| 3: the replica OTA's fixed tail three times larger (1.5u/4u) | 20.0%. VBP rose no faster in the first 10 ns, and the ring stopped as before |
+| 4: the bias at 1.25 uA and at 2 uA | 112.6%; 1.29%, with the floor about 45% higher at typical. Not kept |
+| 5: 0.5 uA into ns, with the former 1 uA keep-alive into DSUM restored | 1.60% |
+| 6: both cascodes 32u, both 64u | 84.8%; 1.75%, and at 64u the floor wake in the chain deck took 131.6 ns at typical and 160.8 ns at ss and 85 C |
+
+No variant of vtoi alone gives both the settling at the floor and the step at fast. The fix that is left is the replica loop's large-signal tracking, or the ring's restart, which this change does not take up. step_ratio at fast stands in the pending list.
+
+The duty search missed for a different reason. Its first step, from VDD to 0.5864 V at fast, stopped the ring from 186 to 202 ns. Its first reading, 26 ns after the step, fell while the ring was restarting: the lab copy read 1.14 GHz at 28 ns, 0.978 GHz at 40 ns, and 0.965 GHz settled from 60 ns. The first reading was taken as 1.0145 GHz, and the secant built on it crept to 0.9775 GHz in its five steps. The 1.0 GHz search's first reading now waits 60 ns. The lab copy at fast then lands at 1.0011 GHz in two steps, with 49.72 to 50.16% duty, and the previous vtoi lands in one step.
