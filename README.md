@@ -94,69 +94,73 @@ The bench `model` (`cinchclock/benches/model.py`) fits the model at each corner 
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 2eac914 (section CI), with the drawn core extracted (vco_core) and the other blocks from their schematic netlists. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. The macro benches run with reltol 1e-3, which resolves frequencies to about 0.5% and duty cycles to about 0.3 point (design notes, "Solver settings and the time of CI"). The datasheet (`doc/datasheet.md`) tables every row from the same run. Rows that give no figure, or miss, stand in `signoff/pending` with their reason.
+The figures below come from the clean-clone CI run of commit 22abe7f (section CI), with the drawn core extracted (vco_core) and the other blocks from their schematic netlists. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. The macro benches run with reltol 1e-3, which resolves frequencies to about 0.5% and duty cycles to about 0.3 point (design notes, "Solver settings and the time of CI"). The datasheet (`doc/datasheet.md`) tables every row from the same run. Rows that give no figure, or miss, stand in `signoff/pending` with their reason.
 
 | Figure | Limit | Measured | Bench, corners, source |
 |---|---|---|---|
-| CLK_OUT frequency at VCTRL = VDD | at least 1.0 GHz | typical 1.449 GHz (-40 C) and 1.432 GHz (85 C); slow 1.247 and 1.123 GHz; fast 1.711 and 1.764 GHz | span, every corner at -40 and 85 C, extracted core |
-| CLK_OUT frequency at VCTRL = 0.3 V | at most 0.5 GHz | typical 0.237 and 0.276 GHz; slow 0.193 and 0.210 GHz; fast 0.292 and 0.419 GHz | span, as above |
-| Linearity over the middle 80% of the span | at most 5% (stretch 3%) | 2.42%, gain 2.81 GHz/V | linearity, typical |
-| Duty cycle at 1.0 and 0.5 GHz, CLK_OUT into one sg13g2_buf_8 and 50 fF of wire | 42 to 58% | typical 50.04 to 51.00%; slow 48.66 to 51.01%; fast 49.57 to 50.14% | duty, every corner |
-| Duty cycle over 10 typical mismatch samples | 42 to 58% | six samples give a figure, from 39.10% (sample 9) to 61.34% (sample 3); samples 1, 2, 7 and 8 give none | duty, 10 samples |
-| Phase spread of the three output phases at VDD and at 1.0 GHz | at most 2% (own row) | typical 0.32%, slow 0.83%, fast 1.33% | duty, every corner |
-| First full-swing edge after PD falls, VCTRL = 0.3 V and VDD | at most 20 ns | typical 9.42 and 9.86 ns; slow 11.41 and 11.34 ns; fast 7.90 and 8.71 ns | wake, every corner |
-| Settling within 2% after PD falls, VCTRL = 0.3 V and VDD | at most 150 ns | typical 110.4 and 34.4 ns; slow 96.8 and 25.1 ns; fast 40.0 and 39.3 ns | wake, every corner |
-| Power-down current | at most 5 uA | typical 3.11 uA, slow 0.58 uA, fast 4.87 uA | pd, every corner |
-| Last CLK_OUT pulse after PD rises, as a share of the pulses before; runts after it | at least 90% (own row); 0 | 100.0, 99.9 and 100.2% at phases 0.1, 0.45 and 0.8 of a period; no runt | pd, typical |
-| Start-up at VCTRL = VDD over 30 mismatch samples | at least 1.0 GHz | 24 samples at 1.145 to 1.330 GHz; samples 1, 7 and 13 at 0.811, 0.864 and 0.790 GHz; samples 8, 23 and 25 give no figure | startup, slow |
-| Active supply current at 1.0 GHz | at most 3 mA | 2.742 mA at 0.998 GHz | supply, typical |
-| Frequency pushing from a 5% VDD step at 1.0 GHz | at most 30%/V (own row) | 37.6%/V | supply, typical |
-| CLK_OUT over ring frequency, VCTRL = VDD and 0.3 V | 2.97 to 3.03 | 2.9997 and 3.0095 typical, 3.0002 and 3.0065 slow, 3.0000 and 3.0008 fast | function, every corner |
-| clk_int over three times the ring frequency after VCTRL steps and a 1 ns PD pulse | at most 1% (own row) | 0.47% typical, 0.06% slow, 0.76% fast | step_ratio, every corner |
-| Summed Gm current's crossings over ring frequency, core alone | 2.97 to 3.03 | 2.9990 typical, 3.0002 slow, 2.9977 fast | core, extracted core |
-| Replica loop phase margin, floor and top | at least 45 degrees | 67.8 and 79.7 typical, 53.9 and 68.2 slow, 62.3 and 81.8 fast | stability, every corner |
+| CLK_OUT frequency at VCTRL = VDD | at least 1.0 GHz | typical 1.451 GHz (-40 C) and 1.426 GHz (85 C); slow 1.249 and 1.124 GHz; fast 1.707 and 1.746 GHz | span, every corner at -40 and 85 C, extracted core |
+| CLK_OUT frequency at VCTRL = 0.3 V | at most 0.5 GHz | typical 0.231 and 0.253 GHz; slow 0.193 and 0.198 GHz; fast 0.281 and 0.380 GHz | span, as above |
+| Linearity over the middle 80% of the span | at most 5% (stretch 3%) | 1.81%, gain 2.90 GHz/V | linearity, typical |
+| Duty cycle at 1.0 and 0.5 GHz, CLK_OUT into one sg13g2_buf_8 and 50 fF of wire | 42 to 58% | typical 50.13 to 51.01%; slow 48.80 to 50.85%; fast 49.72 to 50.16% | duty, every corner |
+| Duty cycle over 10 typical mismatch samples | 42 to 58% | eight samples give a figure, from 35.86% (sample 5) to 60.81% (sample 1); samples 8 and 9 give none | duty, 10 samples |
+| Phase spread of the three output phases at VDD and at 1.0 GHz | at most 2% (own row) | typical 0.32%, slow 0.85%, fast 1.31% | duty, every corner |
+| First full-swing edge after PD falls, VCTRL = 0.3 V and VDD, each released from a long park | at most 20 ns | typical 9.33 and 9.32 ns; slow 11.57 and 11.56 ns; fast 7.79 and 7.78 ns | wake, every corner |
+| Settling within 2% after PD falls, VCTRL = 0.3 V and VDD, each released from a long park; settled is the mean over the last 200 ns of 600 ns at 0.3 V and over the last 50 ns before the record ends, 12 ns after READY, at VDD | at most 150 ns (at 0.3 V also an own row) | typical 55.1 and 49.3 ns; slow 65.2 and 22.4 ns; fast 43.6 and 64.3 ns | wake, every corner |
+| Power-down current | at most 5 uA | typical 3.08 uA, slow 0.59 uA, fast 4.87 uA | pd, every corner |
+| Last CLK_OUT pulse after PD rises, as a share of the pulses before; runts after it | at least 90% (own row); 0 | 100.2, 100.3 and 100.4% at phases 0.1, 0.45 and 0.8 of a period; no runt | pd, typical |
+| Start-up at VCTRL = VDD over 30 mismatch samples | at least 1.0 GHz | 23 samples at 1.137 to 1.317 GHz; samples 9, 11, 15 and 25 at 0.859, 0.841, 0.845 and 0.866 GHz; samples 14, 20 and 28 give no figure | startup, slow |
+| Active supply current at 1.0 GHz | at most 3 mA | 2.748 mA at 1.000 GHz | supply, typical |
+| Frequency pushing from a 5% VDD step at 1.0 GHz | at most 30%/V (own row) | 36.8%/V | supply, typical |
+| CLK_OUT over ring frequency, VCTRL = VDD and 0.3 V | 2.97 to 3.03 | 2.9995 and 3.0015 typical, 3.0001 and 2.9958 slow, 3.0002 and 3.0008 fast | function, every corner |
+| clk_int over three times the ring frequency after VCTRL steps and a 1 ns PD pulse | at most 1% (own row) | 0.07% typical, 0.08% slow, 56.8% fast (missed: the ring stops after the step to 0.3 V and runs again as the window opens) | step_ratio, every corner |
+| Summed Gm current's crossings over ring frequency, core alone | 2.97 to 3.03 | 2.9989 typical, 3.0004 slow, 2.9975 fast | core, extracted core |
+| Replica loop phase margin, floor and top | at least 45 degrees | 67.4 and 79.6 typical, 52.4 and 68.7 slow, 62.8 and 81.6 fast | stability, every corner |
 | Duty loop: overshoot after a 3 mV offset step | at most 20% (own row) | 0% | duty_loop_step, typical |
 | Supply ramp under PD, then release: CLK_OUT edges and runts before READY; clk_int cycles to READY | 0, 0; at least 264 (own rows) | 0, 0; 269 | supply_ramp, typical |
 | clk_int edges with the core's tail bias at VSS | 0 (own row) | none in 1 us at any corner | stopped_ring, every corner |
-| Model against the macro's clk_int, VCTRL from 0.3 V to VDD | at most 3% | 2.70% typical, 2.00% slow, 1.90% fast | model, every corner, model and extracted core |
+| Model against the macro's clk_int, VCTRL from 0.3 V to VDD | at most 3% | 2.18% typical, 1.43% slow, 2.07% fast | model, every corner, model and extracted core |
 | Sequencer bench failures; unknown outputs after reset | 0; 0 | 0; 0 | sequencer, Icarus |
 | Routed sequencer: worst setup and hold slack at the slow and fast corners with a 5% derate; violations | at least 0 ns; 0 | 1.931 ns and 0.130 ns; 0 | flow, ORFS |
-| Period jitter at 1.0 GHz (stretch) | at most 2 ps | 3.16 ps typical, 2.50 ps slow, 3.61 ps fast, the ring only | jitter, every corner |
+| Period jitter at 1.0 GHz (stretch) | at most 2 ps | 3.16 ps typical, 2.49 ps slow, 5.29 ps fast, the ring only | jitter, every corner |
 
-Over the ten typical samples the duty cycle and the phase spread read as follows (same run). Samples 1, 2, 7 and 8 give no figure, because clk_int drops cycles at VDD and their CLK_OUT window there holds fewer than nine full-swing cycles.
+Over the ten typical samples the duty cycle and the phase spread read as follows (same run). Samples 8 and 9 give no figure, because clk_int drops cycles at VDD and their CLK_OUT window there holds fewer than nine full-swing cycles.
 
 | Sample | Duty at 1.0 GHz | Duty at 0.5 GHz | Phase spread at VDD and 1.0 GHz |
 |---|---|---|---|
-| 3 | 49.90 to 61.34% | 48.48 to 58.45% | 14.43 and 13.66% |
-| 4 | 50.05 to 51.84% | 45.49 to 57.92% | 21.80 and 17.63% |
-| 5 | 50.65 to 51.54% | 45.64 to 51.23% | 9.37 and 10.85% |
-| 6 | 47.21 to 52.48% | 44.76 to 54.60% | 7.88 and 7.96% |
-| 9 | 44.86 to 49.25% | 39.10 to 46.30% | 5.33 and 4.72% |
-| 10 | 45.51 to 52.83% | 41.71 to 46.73% | 10.25 and 7.96% |
+| 1 | 47.43 to 51.19% | 53.06 to 60.81% | 8.72 and 8.09% |
+| 2 | 43.69 to 47.93% | 43.15 to 49.08% | 17.39 and 14.31% |
+| 3 | 52.98 to 54.03% | 49.08 to 53.36% | 19.04 and 20.18% |
+| 4 | 45.30 to 47.38% | 39.40 to 49.42% | 14.11 and 10.13% |
+| 5 | 45.65 to 53.13% | 35.86 to 51.12% | 25.31 and 23.14% |
+| 6 | 49.04 to 60.26% | 50.38 to 60.34% | 16.90 and 10.13% |
+| 7 | 45.63 to 48.06% | 43.71 to 46.07% | 4.45 and 4.68% |
+| 10 | 48.25 to 52.45% | 47.46 to 56.64% | 22.85 and 21.28% |
 
-In each sample the duty of CLK_OUT repeats a three-cycle pattern, one value for each Gm cell, and the three output phases run periods up to 22% apart, so the misses come from offsets in the output path that the duty loop does not remove. The start-up samples at slow that read low lose one output pulse in three in the converter's single-ended path (design notes, "Output cycles lost in slow start-up samples").
+This revision adds and removes devices in vtoi, and which samples miss changed with it, here and in the start-up samples (samples 9, 11, 15 and 25 low and 14, 20 and 28 without a figure, against 1, 7 and 13 and 8, 23 and 25 in the run of commit 2eac914); that was not traced further.
+
+In each sample the duty of CLK_OUT repeats a three-cycle pattern, one value for each Gm cell, and the three output phases run periods up to 25% apart, so the misses come from offsets in the output path that the duty loop does not remove. The start-up samples at slow that read low lose one output pulse in three in the converter's single-ended path (design notes, "Output cycles lost in slow start-up samples").
 
 The model's parameters and figures at each corner, from the same run (`python3 -m cinchclock.model_report` on its model folder):
 
 | Parameter or figure | typical | slow | fast |
 |---|---|---|---|
-| I_cont floor and clamp (uA) | 7.65, 84.2 | 6.20, 74.8 | 9.28, 93.2 |
+| I_cont floor and clamp (uA) | 8.13, 84.2 | 6.55, 75.0 | 9.93, 92.0 |
 | replica swing at the clamp (mV) | 260 | 292 | 223 |
-| node capacitance C_node (fF) | 44.3 | 44.3 | 44.9 |
-| kappa | 0.584 | 0.492 | 0.658 |
-| G (mA^0.5/V) | 49.5 | 45.4 | 63.6 |
-| ring supply coefficient s_ring (%/V) | 25.0 | 28.6 | 20.0 |
-| f_out at 0.3 V and VDD (GHz) | 0.228, 1.410 | 0.186, 1.264 | 0.412, 1.738 |
-| VCTRL for 1.0 GHz (V), gain there (GHz/V) | 0.773, 3.31 | 0.933, 3.87 | 0.572, 3.04 |
-| linearity over the middle 80% of the span (%) | 2.43 | 1.93 | 2.92 |
-| pushing at 1.0 GHz (%/V) | 37.1 | 43.8 | 29.3 |
+| node capacitance C_node (fF) | 44.3 | 44.4 | 44.8 |
+| kappa | 0.584 | 0.489 | 0.646 |
+| G (mA^0.5/V) | 49.6 | 45.3 | 62.0 |
+| ring supply coefficient s_ring (%/V) | 25.1 | 26.5 | 20.1 |
+| f_out at 0.3 V and VDD (GHz) | 0.228, 1.410 | 0.195, 1.266 | 0.373, 1.717 |
+| VCTRL for 1.0 GHz (V), gain there (GHz/V) | 0.782, 3.40 | 0.939, 3.90 | 0.587, 3.11 |
+| linearity over the middle 80% of the span (%) | 2.14 | 1.70 | 2.58 |
+| pushing at 1.0 GHz (%/V) | 36.4 | 43.4 | 28.7 |
 | duty sigma from the Gm inputs, gate and driver skew (points) | 0.83, 0.18 | 0.71, -0.22 | 1.34, -0.49 |
-| frequency sigma over mismatch at 1.0 GHz (%) | 1.17 | 1.31 | 1.14 |
-| period jitter at 1.0 GHz, estimate (ps) | 2.82 | 2.17 | 4.63 |
+| frequency sigma over mismatch at 1.0 GHz (%) | 1.18 | 1.31 | 1.13 |
+| period jitter at 1.0 GHz, estimate (ps) | 2.82 | 2.17 | 4.64 |
 
-The duty sigma covers the Gm input pairs only, by the kit's mismatch coefficients, and the frequency sigma the VCTRL device, the VBN diode and the ring tails; the converter's offset, which sets the measured duty spread, and the vtoi mirrors are left out. `make mc VDD=1.08 TEMP=-40 SAMPLES=100` was not run; at this revision's run times (68 s a start-up sample, 431 s a duty sample, section CI) its 200 runs need about 830 CPU-minutes, and it is listed as mc_100 in `signoff/pending`.
+The duty sigma covers the Gm input pairs only, by the kit's mismatch coefficients, and the frequency sigma the VCTRL device, the VBN diode and the ring tails; the converter's offset, which sets the measured duty spread, and the vtoi mirrors are left out. `make mc VDD=1.08 TEMP=-40 SAMPLES=100` was not run; at this revision's run times (66 s a start-up sample, 509 s a duty sample, section CI) its 200 runs need about 960 CPU-minutes, and it is listed as mc_100 in `signoff/pending`.
 
-The main open problems are the output path over mismatch (the converter's single-ended path loses one output pulse in three in six of the 30 slow start-up samples, and the three output phases of a typical sample run periods up to 22% apart, so the duty cycle misses in three of the six samples that give a figure), the decision signal under rule 2 of the output path at fast, the supply pushing, and the parked operating point, which ngspice still finds only by its transient fallback. The design notes record each, with the attempts made.
+The main open problems are the output path over mismatch (the converter's single-ended path loses one output pulse in three in seven of the 30 slow start-up samples, and the three output phases of a typical sample run periods up to 25% apart, so the duty cycle misses in four of the eight samples that give a figure), the decision signal under rule 2 of the output path at fast, the ring's stop after a large VCTRL step down at fast, which now outlasts the 50 ns before step_ratio's window, the supply pushing, and the parked operating point, which ngspice still finds only by its transient fallback. The design notes record each, with the attempts made.
 
 ## Layout
 
@@ -205,27 +209,27 @@ make datasheet
 
 `.ci/run` installs the Python packages (numpy, scipy, pytest and matplotlib), builds the netlists, the sequencer library, the drawn core and its picture, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints the pending list.
 
-The clean-clone run of commit 2eac914 with an empty HOME took 39.8 minutes on 8 cores and 276 CPU-minutes of user time, and exited 0: SIGNOFF OPEN for the macro (29 of 33 spec items met, every other one in `signoff/pending`, and its three planted faults caught) and SIGNOFF PASS for the core (DRC, LVS, its row and both of its planted faults). The clean-clone run of commit c496064, on another machine of the same kind, took 36.1 minutes and 255 CPU-minutes. This commit adds two inverters to the macro, and the benches it leaves alone took about 10% longer too (model, step_ratio, wake), so most of the difference comes from the machine. Both are over the aims of 30 minutes and 150 CPU-minutes (ci_time in `signoff/pending`), and at 276 CPU-minutes a 2-core machine would need more than the two-hour limit. Each ngspice run uses one thread (`num_threads=1` in the configurations). A bench's CPU-minutes below are the sum of its runs' times from the deck's writing to the last file of the run, with up to eight runs sharing the eight cores; a run alone on the machine took 4 and 21% less in lab runs of a duty and a start-up deck.
+The clean-clone run of commit 22abe7f with an empty HOME took 42.5 minutes on 8 cores and 299 CPU-minutes of user time, and exited 0: SIGNOFF OPEN for the macro (29 of 34 spec items met, every other one in `signoff/pending`, and its three planted faults caught) and SIGNOFF PASS for the core (DRC, LVS, its row and both of its planted faults). The clean-clone run of commit 2eac914 took 39.8 minutes and 276 CPU-minutes. This revision's wake bench runs two transients from parked operating points, one of them 600 ns at the floor, and the duty bench's first reading waits 60 ns instead of 26 ns; the duty bench took 17 CPU-minutes more, its runs simulating 431 to 714 ns against 376 to 670 ns, and the rest of the rise was not traced. Both runs are over the aims of 30 minutes and 150 CPU-minutes (ci_time in `signoff/pending`), and at 299 CPU-minutes a 2-core machine would need more than the two-hour limit. Each ngspice run uses one thread (`num_threads=1` in the configurations). A bench's CPU-minutes below are the sum of its runs' times from the deck's writing to the last file of the run, with up to eight runs sharing the eight cores; a run alone on the machine took 4 and 21% less in lab runs of a duty and a start-up deck.
 
-| Bench | Runs | Simulated per run, step limit | CPU-minutes, 2eac914 | CPU-minutes, c496064 |
+| Bench | Runs | Simulated per run, step limit | CPU-minutes, 22abe7f | CPU-minutes, 2eac914 |
 |---|---|---|---|---|
-| duty | 13 | 376 to 670 ns, 20 ps | 93.4 | 83.0 |
-| startup | 30 | 80 ns, 40 ps | 33.9 | 30.9 |
-| span | 6 | 334 to 431 ns, 40 ps | 26.4 | 25.3 |
-| model | 3 | block runs and a 520 ns macro sweep, 50 ps | 25.9 | 22.7 |
-| step_ratio | 3 | 348 to 433 ns, 20 ps | 22.4 | 18.6 |
-| wake | 3 | 447 to 507 ns, 20 ps | 19.4 | 17.9 |
-| pd | 5 | 264 to 390 ns, 40 ps | 15.8 | 14.0 |
-| function | 3 | 334 to 401 ns, 40 ps | 11.7 | 11.9 |
-| supply | 1 | 316 ns, 20 ps | 5.4 | 5.0 |
-| jitter | 3 | 144 to 282 ns, and one .noise | 5.1 | 4.9 |
-| stopped_ring | 3 | 1002 ns, 100 ps | 4.8 | 3.8 |
-| linearity | 1 | 370 ns, 40 ps | 3.6 | 3.5 |
-| duty_loop_step | 1 | 1500 ns of the converter and loop alone, 10 ps | 3.2 | 3.4 |
-| supply_ramp | 1 | 365 ns, 40 ps | 3.3 | 3.0 |
-| core (core configuration) | 3 | 70 ns | 1.9 | 2.1 |
+| duty | 13 | 431 to 714 ns, 20 ps | 110.2 | 93.4 |
+| startup | 30 | 80 ns, 40 ps | 32.9 | 33.9 |
+| span | 6 | 333 to 431 ns, 40 ps | 26.6 | 26.4 |
+| model | 3 | block runs and a 520 ns macro sweep, 50 ps | 26.4 | 25.9 |
+| wake | 3 | 605 ns at 50 ps, then 179 to 246 ns at 20 ps | 22.6 | 19.4 |
+| step_ratio | 3 | 348 to 448 ns, 20 ps | 21.9 | 22.4 |
+| pd | 5 | 263 to 389 ns, 40 ps | 16.7 | 15.8 |
+| function | 3 | 333 to 400 ns, 40 ps | 13.0 | 11.7 |
+| jitter | 3 | 144 to 282 ns, and one .noise | 6.2 | 5.1 |
+| supply | 1 | 313 ns, 20 ps | 5.6 | 5.4 |
+| stopped_ring | 3 | 1002 ns, 100 ps | 4.6 | 4.8 |
+| linearity | 1 | 390 ns, 40 ps | 3.7 | 3.6 |
+| supply_ramp | 1 | 365 ns, 40 ps | 3.4 | 3.3 |
+| duty_loop_step | 1 | 1500 ns of the converter and loop alone, 10 ps | 3.2 | 3.2 |
+| core (core configuration) | 3 | 70 ns | 1.7 | 1.9 |
 | flow | 1 | ORFS on two cores | about 1 (wall) | about 1 (wall) |
-| stability | 3 | two AC sweeps | 0.4 | 0.5 |
+| stability | 3 | two AC sweeps | 0.4 | 0.4 |
 | sequencer | 1 | Icarus | under 0.1 | under 0.1 |
 
-The five planted faults took 73 s together, three on the macro and two on the core. Each macro run also pays for its operating point: Newton and gmin stepping, then a 1 us transient of the parked macro where they fail, 10 to 13 s of CPU time. Every run of this CI found its operating point, the runs of the six benches that use KLU included. The runs that wait for READY take 3 to 9.5 CPU-minutes each, and the duty bench with its ten mismatch samples is a third of the total. The design review, the design notes and the crossings are under `doc/`.
+The five planted faults took 102 s together, three on the macro and two on the core. Each macro run also pays for its operating point: Newton and gmin stepping, then a 1 us transient of the parked macro where they fail, 10 to 13 s of CPU time. Every run of this CI found its operating point, the runs of the six benches that use KLU included. The runs that wait for READY take 4 to 11 CPU-minutes each, and the duty bench with its ten mismatch samples is more than a third of the total. The design review, the design notes and the crossings are under `doc/`.

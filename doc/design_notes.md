@@ -502,7 +502,7 @@ Attempts in the same deck, with the time until every ring period stays within 2%
 
 Without the input cascode (3) the copy's drain sits about 80 mV under ns at the top, and the top current fell 3.8% at typical. With both cascodes at 16u the copy still matches the sense device (21.14 against 21.03 uA at typical and 19.70 against 19.73 uA at slow, at VDD, operating points of variant 4 in the same deck), and the input cascode's channel on ns is a quarter of what it was. Once ns has its own 1 uA, what is left at the floor is the PMOS diode's recovery after the start-up boost: at ss and 85 C, where the boost lasts longest, the ring runs 10% fast 60 ns after release and 2.9% fast at 70 ns (variant 7). At VDD variant 8 settles in 42.0 ns at typical and 53.6 ns at fast (46.8 and 54.9 ns before), and the ring's top frequency at typical is unchanged (0.6180 against 0.6181 GHz).
 
-On the macro, signoff sim wake (this revision) reads 55.1 and 49.3 ns to settle at the floor and at VDD at typical, 65.2 and 22.4 ns at slow, 43.6 and 64.3 ns at fast, and 70.8 and 41.3 ns at ss, 1.08 V and 85 C, with first edges of 9.33, 11.57, 7.79 and 14.56 ns at the floor. The keep-alive now reaches VBN through the copy, so the floor at fast falls to 0.3801 GHz from 0.4192 GHz (signoff sim span at fast); linearity at typical reads 1.81% against 2.42% (signoff sim linearity at typical), and the power-down current at fast 4.869 uA (signoff sim pd at fast).
+On the macro, signoff sim wake (this revision) reads 55.1 and 49.3 ns to settle at the floor and at VDD at typical, 65.2 and 22.4 ns at slow, 43.6 and 64.3 ns at fast, and 70.8 and 41.3 ns at ss, 1.08 V and 85 C, with first edges of 9.33, 11.57, 7.79 and 14.56 ns at the floor. The keep-alive now reaches VBN through the copy, so the floor at fast falls to 0.3801 GHz from 0.4192 GHz (signoff sim span at fast); linearity at typical reads 1.81% against 2.42% (signoff sim linearity at typical), and the power-down current at fast 4.869 uA (signoff sim pd at fast). The clean-clone CI run of commit 22abe7f gives the same wake, span, linearity and power-down figures at the three corners.
 
 ## Steps to the floor at fast after the sense-node bias
 
