@@ -15,8 +15,8 @@ cinchclock wake-up testbench
 * 12 ns after READY, which holds the first CLK_OUT pulse and eight clk_int cycles after it, and
 * the script takes its last 50 ns. The script refuses a settled window whose two halves differ
 * by more than a quarter of the tolerance. At the bottom of the range clk_int runs periods of
-* 2.4 to 5.4 ns, so a 50 ps step limit resolves them to about 0.1%; at VDD the step stays at
-* 20 ps, because at 40 ps single periods at the fast top scatter by about 2%, the tolerance.
+* 2.6 to 5.2 ns, so a 50 ps step limit is at most a fiftieth of a period; at VDD the step stays
+* at 20 ps, because at 40 ps single periods at the fast top scatter by about 2%, the tolerance.
 
 * operating point by Newton, falling back to a 1 us transient from the sources
 optran 1 1 1 1n 1u 0

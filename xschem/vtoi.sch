@@ -583,7 +583,7 @@ C {lab_pin.sym} 2890 1970 0 1 {name=l329 sig_type=std_logic lab=tailb}
 C {lab_pin.sym} 2890 2110 0 1 {name=l330 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 2980 2040 0 1 {name=l331 sig_type=std_logic lab=vss}
 T {holds TAILB on IREF in PD} 2740 2140 0 0 0.25 0.25 {}
-T {Sense-node bias and boost: at the floor the control device carries under 0.1 uA, so ns needs its own bias to settle in ns} 420 2210 0 0 0.4 0.4 {}
+T {Sense-node bias and boost: at the floor the control device carries under 0.1 uA at typical, so ns needs a bias of its own to settle within tens of ns} 420 2210 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 2380 0 0 {name=Mka
 l=1u
 w=0.8u

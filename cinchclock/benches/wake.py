@@ -7,8 +7,8 @@ from cinchclock.errors import MeasurementError
 from cinchclock.clock import settling
 from cinchclock.waveform import crossings, first_crossover, first_edge_after, first_pulse_after, full_swing_edges, high_pulses
 
-# Settled frequency: mean over the record's last window, 600 ns after release at the bottom of
-# the range and at least 200 ns (READY plus 12 ns) at VDD
+# Settled frequency: mean over the record's last window; the record runs 600 ns after release at
+# the bottom of the range, and at VDD to 12 ns after READY, 170 to 240 ns after release
 SETTLED_WINDOW = {"low": 200e-9, "high": 50e-9}
 CORE = ["v(pd)", "v(xdut.clk_int)", "v(xdut.xcore.p1)", "v(xdut.xcore.n1)"]
 
