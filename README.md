@@ -209,7 +209,7 @@ make datasheet
 
 `.ci/run` installs the Python packages (numpy, scipy, pytest and matplotlib), builds the netlists, the sequencer library, the drawn core and its picture, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints the pending list.
 
-The clean-clone run of commit 22abe7f with an empty HOME took 42.5 minutes on 8 cores and 299 CPU-minutes of user time, and exited 0: SIGNOFF OPEN for the macro (29 of 34 spec items met, every other one in `signoff/pending`, and its three planted faults caught) and SIGNOFF PASS for the core (DRC, LVS, its row and both of its planted faults). The clean-clone run of commit 2eac914 took 39.8 minutes and 276 CPU-minutes. This revision's wake bench runs two transients from parked operating points, one of them 600 ns at the floor, and the duty bench's first reading waits 60 ns instead of 26 ns; the duty bench took 17 CPU-minutes more, its runs simulating 431 to 714 ns against 376 to 670 ns, and the rest of the rise was not traced. Both runs are over the aims of 30 minutes and 150 CPU-minutes (ci_time in `signoff/pending`), and at 299 CPU-minutes a 2-core machine would need more than the two-hour limit. Each ngspice run uses one thread (`num_threads=1` in the configurations). A bench's CPU-minutes below are the sum of its runs' times from the deck's writing to the last file of the run, with up to eight runs sharing the eight cores; a run alone on the machine took 4 and 21% less in lab runs of a duty and a start-up deck.
+The clean-clone run of commit 22abe7f with an empty HOME took 42.5 minutes on 8 cores and 299 CPU-minutes of user time, and exited 0: SIGNOFF OPEN for the macro (29 of 34 spec items met, every other one in `signoff/pending`, and its three planted faults caught) and SIGNOFF PASS for the core (DRC, LVS, its row and both of its planted faults). The clean-clone run of commit 2eac914 took 39.8 minutes and 276 CPU-minutes. This revision's wake bench runs two transients from parked operating points, one of them 600 ns at the floor, and the duty bench's first reading waits 60 ns instead of 26 ns; the duty bench took 17 CPU-minutes more, its runs simulating 431 to 714 ns against 376 to 670 ns, and the rest of the rise was not traced. A second clean-clone run on the same machine, of commit 104a86e, which changes only comments and documents, gave the same figures in 53.7 minutes and 378 CPU-minutes, each bench 12 to 48% slower; why was not traced. All three runs are over the aims of 30 minutes and 150 CPU-minutes (ci_time in `signoff/pending`), and at 299 CPU-minutes a 2-core machine would need more than the two-hour limit. Each ngspice run uses one thread (`num_threads=1` in the configurations). A bench's CPU-minutes below are the sum of its runs' times from the deck's writing to the last file of the run, with up to eight runs sharing the eight cores; a run alone on the machine took 4 and 21% less in lab runs of a duty and a start-up deck.
 
 | Bench | Runs | Simulated per run, step limit | CPU-minutes, 22abe7f | CPU-minutes, 2eac914 |
 |---|---|---|---|---|
