@@ -664,14 +664,9 @@ WAKE_CASES = [("low", "wake_low.txt", "VCTRL = 0.3 V"), ("high", "wake_high.txt"
 
 def wake_deviation(table, name):
     """Cycle starts after the release and each cycle's frequency off the settled one, as the wake script reads them."""
-    from cinchclock.benches.wake import SETTLED_WINDOW, release
-    from cinchclock.clock import settling
-    from cinchclock.waveform import full_swing_edges
+    from cinchclock.benches.wake import settled_clock
 
-    vdd = float(np.max(table["v(pd)"]))
-    released = release(table.scale, table["v(pd)"], vdd)
-    edges = full_swing_edges(table.scale, table["v(xdut.clk_int)"], vdd, "rising")
-    settle = settling(edges[edges > released], released, SETTLED_WINDOW[name])
+    released, _, settle = settled_clock(name, table, float(np.max(table["v(pd)"])))
     deviation = (settle.cycle_frequencies / settle.settled_frequency - 1) * 100
     return (settle.cycle_starts - released) * 1e9, deviation, settle.settle_time * 1e9
 
@@ -698,7 +693,8 @@ def draw_wake(spec, path):
         axes.plot(time_ns, high[name], color="black", linewidth=0.5)
         axes.set_ylabel(f"{label} (V)", fontsize=7)
         axes.tick_params(labelsize=7)
-        axes.sharex(stack[0])
+        if axes is not stack[0]:
+            axes.sharex(stack[0])
         if axes is not stack[len(WAKE_TRACES) - 1]:
             axes.tick_params(labelbottom=False)
     stack[len(WAKE_TRACES) - 1].set_xlabel("time, wake at VCTRL = VDD (ns)", fontsize=7)
@@ -720,7 +716,7 @@ def draw_wake(spec, path):
     deviation.set_xlabel("time after PD falls (ns)", fontsize=7)
     deviation.set_ylabel("clk_int off settled (%)", fontsize=7)
     deviation.tick_params(labelsize=7)
-    if deviation.lines and deviation.get_legend_handles_labels()[0]:
+    if deviation.get_legend_handles_labels()[0]:
         deviation.legend(fontsize=7, loc="upper right")
     figure.tight_layout(h_pad=0.3)
     save(figure, path, spec)

@@ -21,15 +21,19 @@ def release(time, pd, vdd) -> float:
     return float(falls[0])
 
 
+def settled_clock(name, table, vdd):
+    """The record's release, clk_int's rising full-swing edges and their settling after it."""
+    released = release(table.scale, table["v(pd)"], vdd)
+    edges = full_swing_edges(table.scale, table["v(xdut.clk_int)"], vdd, "rising")
+    return released, edges, settling(edges[edges > released], released, SETTLED_WINDOW[name])
+
+
 def wake(name, table, vdd):
     """First full-swing edge and settling of clk_int after the record's release."""
     time = table.scale
-    released = release(time, table["v(pd)"], vdd)
-    clock = table["v(xdut.clk_int)"]
+    released, edges, settle = settled_clock(name, table, vdd)
     crossover = first_crossover(time, table["v(xdut.xcore.p1)"], table["v(xdut.xcore.n1)"], released)
-    first = first_edge_after(time, clock, vdd, released, not_before=crossover)
-    edges = full_swing_edges(time, clock, vdd, "rising")
-    settle = settling(edges[edges > released], released, SETTLED_WINDOW[name])
+    first = first_edge_after(time, table["v(xdut.clk_int)"], vdd, released, not_before=crossover)
     pairs = [(f"first_edge_{name}_ns", (first - released) * 1e9), (f"settle_{name}_ns", settle.settle_time * 1e9),
              (f"f_settled_{name}_ghz", settle.settled_frequency * 1e-9)]
     pairs += [("first_edge_ns", (first - released) * 1e9), ("settle_ns", settle.settle_time * 1e9)]
