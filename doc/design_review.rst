@@ -274,7 +274,7 @@ The landed drawn core was run on a fresh clone, and its waveforms were read node
      - high
      - Rule 2 of the output path at every corner, and a converter with no state that outlives one output cycle.
      - own row step_ratio on a short step bench
-     - yes; step_ratio is met at every corner (0.47, 0.08 and 0.76% at typical, slow and fast, clean-clone CI run of commit c496064); the duty loop's filter on rhigh and the converter's hysteresis leave no state that outlives an output cycle; rule 2 of the output path is still missed at fast and in six crossings (Crossings)
+     - yes; step_ratio reads 0.07 and 0.08% at typical and slow but misses at fast with 56.8% (clean-clone CI run of commit 22abe7f; 0.76% at fast in the run of commit c496064), because after the step to 0.3 V the ring now restarts only as the window opens (design notes, "Steps to the floor at fast after the sense-node bias"; signoff/pending); the duty loop's filter on rhigh and the converter's hysteresis leave no state that outlives an output cycle; rule 2 of the output path is still missed at fast and in six crossings (Crossings)
    * - DC-8
      - Wake at the floor at typical: VBP is kicked to 1.47 V and held near 1.1 V for about 30 ns, so the first edge comes at 43.1 ns.
      - high
